@@ -1,0 +1,29 @@
+parcel-csa gain: response to a 30 fC detector pulse into 250 pF, over 30
+* Response by the specification: OUT's largest excursion from its value just
+* before the pulse (OUT falls for signal), 10 pF on OUT. The same run gives
+* the pulse shape (F14): the peaking time, from the pulse to OUT's extreme, and
+* the pole-zero residue, OUT's largest excursion past its baseline (upwards)
+* after the peak, over the peak (0 when OUT never crosses its baseline).
+.include ../cells/parcel_channel.spice
+.include inc/fixture.inc
+.include inc/detector_mode.inc
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
+cdet IN VSS 250p
+* 30 fC: 3 uA for 10 ns (1 ns edges, 9 ns flat), drawn out of IN at 5 us
+idet IN VSS PULSE(0 3u 5u 1n 1n 9n 100u)
+.control
+tran 10n 25u
+meas tran vbase find v(out) at=4.98u
+meas tran vlow min v(out) from=5u to=15u
+let vlev = vlow + 1e-6
+meas tran tlow when v(out)=$&vlev fall=1 td=5u
+meas tran vhigh max v(out) from=$&tlow to=25u
+let mv_per_fc = 1000*(vbase - vlow)/30
+let tpeak_ns = (tlow - 5e-6)*1e9
+let past = vhigh - vbase
+let undershoot_pct = 100*(past + abs(past))/2/(vbase - vlow)
+print mv_per_fc tpeak_ns undershoot_pct
+* the waveforms of the datasheet's typical plot (make typical)
+wrdata typical_wave.txt v(xch.out_pa) v(xch.xo.out_sh) v(out)
+.endc
+.end

@@ -1,0 +1,47 @@
+* Loop gain by Middlebrook's double injection at the probe vinj (from OUT_PA
+* to FB, + at FB) and iinj (into FB). Leaves pmv (degrees, at the last unity
+* crossing) and fcv (Hz) in the current plot, and the plot's T.
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
+ac dec 40 1 1g
+let tv = -v(out_pa)/v(fb)
+set lg_vplot = $curplot
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 1 1g
+let ia = i(vinj)
+let ti = ia/(1 - ia)
+let tvv = {$lg_vplot}.tv
+let tlg = (tvv*ti - 1)/(tvv + ti + 2)
+let tmag = mag(tlg)
+let tph = 180 + 180*cph(tlg)/pi
+* The last unity crossing of |T|, searched from the top of the sweep, and
+* interpolated in log f (ngspice's own meas ... cross=last proved unreliable
+* here: docs/design-notes.md). With no crossing pmv stays undefined and the
+* run fails.
+let lgf = real(frequency)
+let nlg = length(tmag)
+let kk = nlg - 1
+let kx = 0
+while kk > 0
+  let lga = tmag[kk - 1]
+  let lgb = tmag[kk]
+  let lgp = (lga - 1)*(lgb - 1)
+  if kx = 0
+    if lgp <= 0
+      let kx = kk
+    end
+  end
+  let kk = kk - 1
+end
+if kx > 0
+  let lf1 = ln(lgf[kx - 1])
+  let lf2 = ln(lgf[kx])
+  let lm1 = ln(tmag[kx - 1])
+  let lm2 = ln(tmag[kx])
+  let ux = lm1/(lm1 - lm2)
+  let fcv = exp(lf1 + ux*(lf2 - lf1))
+  let pmv = tph[kx - 1] + ux*(tph[kx] - tph[kx - 1])
+end
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0

@@ -1,0 +1,26 @@
+parcel-csa linearity: INL over 3 to 120 fC into 250 pF
+* Nine detector charges; least-squares line with intercept through the
+* responses against charge; the largest residual over the 120 fC response.
+.include ../cells/parcel_channel.spice
+.include inc/fixture.inc
+.include inc/detector_mode.inc
+.include inc/detector_train.inc
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
+cdet IN VSS 250p
+.control
+tran 10n 137u
+.include inc/train_charges.ctl
+let tfirst = 5e-6
+let tstep = 15e-6
+set outnode = out
+.include inc/train.ctl
+let mx = mean(qfc)
+let my = mean(resp)
+let slope = (mean(qfc*resp) - mx*my)/(mean(qfc*qfc) - mx*mx)
+let icpt = my - slope*mx
+let resid = resp - (slope*qfc + icpt)
+let inl_pct = 100*vecmax(abs(resid))/resp[8]
+let mv_per_fc_fit = 1000*slope
+print inl_pct mv_per_fc_fit
+.endc
+.end

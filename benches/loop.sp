@@ -1,0 +1,37 @@
+parcel-csa loop: phase margin of the preamplifier's feedback loop
+* The whole channel in place, the loop broken only between OUT_PA (stage 2's
+* output, which also drives the shaper) and FB (Cf || Rf into IN): F1.
+* Middlebrook's double injection keeps the loading on both sides:
+*   voltage injection (vinj in series):  Tv = -v(OUT_PA)/v(FB)
+*   current injection (iinj into FB):    Ti = i_a/i_b, i_a the part that flows
+*                                        back into OUT_PA, i_b = 1 - i_a
+*   T = (Tv*Ti - 1)/(Tv + Ti + 2)
+* (tests/loop_probe.sp checks this formula on a loop known in closed form).
+* Phase margin at the last unity crossing of |T|. cdet comes from the row.
+* The transient, with the loop closed (vinj at 0 V DC), gives OUT_PA's 10-90%
+* rise for a 30 fC detector pulse (F8).
+.param cdet=250p
+.include ../cells/parcel_channel.spice
+.include inc/fixture.inc
+.include inc/detector_mode.inc
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA FB parcel_channel_open
+vinj FB OUT_PA DC 0 AC 1
+iinj 0 FB DC 0 AC 0
+cdet IN VSS {cdet}
+idet IN VSS PULSE(0 3u 5u 1n 1n 9n 100u)
+.control
+.include inc/loopgain.ctl
+let pm_deg = pmv
+let crossover_mhz = fcv/1e6
+print pm_deg crossover_mhz
+tran 2n 9u
+meas tran vb find v(out_pa) at=4.98u
+meas tran vt max v(out_pa) from=5u to=9u
+let v10 = vb + 0.1*(vt - vb)
+let v90 = vb + 0.9*(vt - vb)
+meas tran t10 when v(out_pa)=v10 rise=1
+meas tran t90 when v(out_pa)=v90 rise=1
+let rise_ns = (t90 - t10)*1e9
+print rise_ns
+.endc
+.end

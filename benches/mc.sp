@@ -1,0 +1,61 @@
+parcel-csa mc: one mismatch sample against the same run's mismatch-free channel
+* By the specification: the sample holds (1) if the preamp tail current is
+* within mc_ibias_tol and the gain (30 fC into 250 pF, over 30) within
+* mc_gain_tol of the mismatch-free values, and the phase margin (the loop
+* bench's probe, between OUT_PA and FB) is at least mc_pm_min_deg at both
+* 10 pF and 250 pF; else 0. Mismatch-free: alterparam mc_mm_switch=0 and reset;
+* the sample keeps its draw across reset. The tolerances come from the
+* corner's parameters (defaults here for a run by hand at another corner).
+.param mc_ibias_tol=0.25 mc_gain_tol=0.20 mc_pm_min_deg=45
+.include ../cells/parcel_channel.spice
+.include inc/fixture.inc
+.include inc/detector_mode.inc
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA FB parcel_channel_open
+vinj FB OUT_PA DC 0 AC 1
+iinj 0 FB DC 0 AC 0
+cdet IN VSS 250p
+idet IN VSS PULSE(0 3u 5u 1n 1n 9n 100u)
+vtoli toli 0 {mc_ibias_tol}
+rtoli toli 0 1meg
+vtolg tolg 0 {mc_gain_tol}
+rtolg tolg 0 1meg
+vpmmin pmmin 0 {mc_pm_min_deg}
+rpmmin pmmin 0 1meg
+.control
+alterparam mc_mm_switch=0
+reset
+.include inc/mc_state.ctl
+set nom_itail = $st_itail
+set nom_gain = $st_gain
+set nom_pm10 = $st_pm10
+set nom_pm250 = $st_pm250
+alterparam mc_mm_switch=1
+reset
+.include inc/mc_state.ctl
+op
+let toli = v(toli)
+let tolg = v(tolg)
+let pmmin = v(pmmin)
+let dev_ibias_pct = 100*abs($st_itail/$nom_itail - 1)
+let dev_gain_pct = 100*abs($st_gain/$nom_gain - 1)
+let pm10_deg = $st_pm10
+let pm250_deg = $st_pm250
+let pm_min_deg = pm10_deg
+if pm250_deg < pm10_deg
+  let pm_min_deg = pm250_deg
+end
+let holds = 0
+if dev_ibias_pct <= 100*toli
+  if dev_gain_pct <= 100*tolg
+    if pm_min_deg >= pmmin
+      let holds = 1
+    end
+  end
+end
+let nom_pm_min_deg = $nom_pm10
+if $nom_pm250 < $nom_pm10
+  let nom_pm_min_deg = $nom_pm250
+end
+print holds dev_ibias_pct dev_gain_pct pm_min_deg nom_pm_min_deg
+.endc
+.end

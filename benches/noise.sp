@@ -1,0 +1,36 @@
+parcel-csa noise: ENC of the channel, 250 pF detector, 1 us peaking
+* rms output noise at OUT from .noise, integrated over 1 Hz to 100 MHz (all of
+* it), divided by the response per electron from a 30 fC transient of the same
+* deck. Every noise source counts. res_xhigh_po's body makes no noise in
+* ngspice (F15, tool notes), so for each res_xhigh_po this bench adds 4kT/R
+* across it: a replica of the same size gives R at this corner, a plain
+* resistor of that R makes 4kT/R, and a current-controlled source copies that
+* noise current across the device (no DC current flows: the resistor sits
+* at 0 V): inc/xhigh_noise.inc. Rf lies between IN and FB (the channel is
+* used here with FB joined to OUT_PA); the shaper's Rpz, Rs, R2 inside it.
+* noise_shares.py then sorts the contributions by block (F5, F6, F15).
+.include ../cells/parcel_channel.spice
+.include inc/fixture.inc
+.include inc/detector_mode.inc
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON FB FB parcel_channel_open
+cdet IN VSS 250p
+* 30 fC: 3 uA for 10 ns drawn out of IN at 5 us; AC 1 makes it the noise input
+idet IN VSS DC 0 AC 1 PULSE(0 3u 5u 1n 1n 9n 100u)
+.include inc/xhigh_noise.inc
+.control
+op
+.include inc/xhigh_noise.ctl
+noise v(out) idet dec 20 1 100meg 1
+setplot noise2
+print all > noise_contrib.txt
+set onz = $&onoise_total
+tran 10n 15u
+meas tran vbase find v(out) at=4.98u
+meas tran vlow min v(out) from=5u to=15u
+let resp_per_e = (vbase - vlow)/(30e-15/1.602176634e-19)
+let enc_e = $onz/resp_per_e
+let rf_mohm = $rf_ohm/1e6
+print enc_e rf_mohm
+print resp_per_e > noise_gain.txt
+.endc
+.end
