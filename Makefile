@@ -13,13 +13,13 @@ CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 BENCHES  := gain linearity noise loop testpulse power startup baseline headroom modechange
 DEPS     := build/.deps
 
-.PHONY: typical corners mc test probe-check deps clean help
+.PHONY: typical corners mc test own-checks probe-check replica-check deps clean help
 
 help:
 	@echo "make typical   whole channel, 30 fC hit, tt, 27 C, 1.8 V: figures and docs/typical.png"
 	@echo "make corners   every bench at tt, ss and ff, 1.62 to 1.98 V, -40 to 85 C"
 	@echo "make mc VDD=1.62   fixed-seed mismatch (40 samples) at the slow corners"
-	@echo "make test      the loop-probe check, then the whole sign-off run"
+	@echo "make test      the bench checks (loop probe, noise replicas), then the whole sign-off run"
 
 # numpy, scipy and matplotlib for the scripts, by pip, once per machine.
 $(DEPS):
@@ -45,7 +45,13 @@ probe-check:
 	@cd tests && ngspice -b loop_probe.sp > ../build/loop_probe.log 2>&1
 	@$(PYTHON) scripts/check_probe.py build/loop_probe.log
 
-test: $(DEPS) probe-check
+# The noise bench's res_xhigh_po replicas against the cells (F15).
+replica-check:
+	@$(PYTHON) scripts/check_replicas.py
+
+own-checks: probe-check replica-check
+
+test: $(DEPS) own-checks
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -14,14 +14,14 @@
 *   IREF is PTAT-like (+22 % from -40 to 27 C) and the Vgs is CTAT; the mix holds
 *   VT at 1.204..1.236 V over -40..85 C and the five corners (1.235 V at tt 27 C);
 *   I*Ra is a ratio of res_high_po's (Ra/Rs), so it hardly moves with the process.
-*   A 4:1 divider of five equal res_high_po segments runs from VT down to VREF_PA;
-*   its tap is VREF_SH, so 5*VREF_SH - 4*VREF_PA = VT = the shaper's OUT_SH
-*   baseline (F12: one generator; VREF_SH 0.448 V at tt).
+*   A 2:1 divider of six equal res_high_po segments runs from VT down to VREF_PA;
+*   its tap is VREF_SH, so 3*VREF_SH - 2*VREF_PA = VT = the shaper's OUT_SH
+*   baseline (F12: one generator; VREF_SH ~0.58 V at tt).
 * - VREF_PA = (unit current + divider current) * Rpa = 0.25 V at tt, 0.20 V cold,
 *   0.28 V hot (lower when cold: preamp headroom at ss -40 C).
 * - VREF_SH is filtered by a weak-inversion nFET resistor (6..73 GOhm, gate from a
 *   replica, R ~ UT/I) and 30.6 pF: pole ~0.3 Hz at tt, so its noise from 1 Hz up is
-*   5 uV rms (it reaches OUT_SH with gain 5 down to DC) and < 0.2 nV/rtHz above 10 kHz.
+*   5 uV rms (it reaches OUT_SH with gain 3 down to DC) and < 0.2 nV/rtHz above 10 kHz.
 *   It settles slowly after power-up (5 mV at 1 s).
 * - VBP and VBN leave through 98 kOhm + 1.8 pF (plus the users' gate capacitance)
 *   low-pass filters; this also keeps the IREF and VBP pins on separate nets.
@@ -87,14 +87,17 @@ xtd TD GV VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 m=10 mult=10
 xr1 TD GV VSS sky130_fd_pr__res_high_po w=0.69 l=493
 xr2 GV VSS VSS sky130_fd_pr__res_high_po w=0.69 l=847
 
-* === 4:1 divider VT -> VREF_PA, five equal 200 kOhm segments (w=0.69 l=423) ===
+* === 2:1 divider VT -> VREF_PA, six equal 200 kOhm segments (w=0.69 l=423), tap
+* after four: VREF_SH = VREF_PA + (VT - VREF_PA)/3, so 3*VREF_SH - 2*VREF_PA = VT
+* with the shaper's DC gain G = R2/(Rs+Rpz) = 2 (F12) ===
 xd1 VT D1 VSS sky130_fd_pr__res_high_po w=0.69 l=423
 xd2 D1 D2 VSS sky130_fd_pr__res_high_po w=0.69 l=423
 xd3 D2 D3 VSS sky130_fd_pr__res_high_po w=0.69 l=423
 xd4 D3 TAP VSS sky130_fd_pr__res_high_po w=0.69 l=423
-xd5 TAP VREF_PA VSS sky130_fd_pr__res_high_po w=0.69 l=423
+xd5 TAP D5 VSS sky130_fd_pr__res_high_po w=0.69 l=423
+xd6 D5 VREF_PA VSS sky130_fd_pr__res_high_po w=0.69 l=423
 
-* === VREF_PA = (10 uA unit + ~1 uA divider) * Rpa; Rpa = 22.7 kOhm ===
+* === VREF_PA = (10 uA unit + ~0.8 uA divider) * Rpa; Rpa = 22.7 kOhm ===
 xa1 A1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1
 xa1c VREF_PA VBPC A1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5
 xrpa VREF_PA VSS VSS sky130_fd_pr__res_high_po w=1 l=68.7

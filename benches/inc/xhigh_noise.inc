@@ -20,12 +20,12 @@ vrep_rpz nrep_rpz 0 0.1
 rn_rpz nz_rpz 0 1meg
 vn_rpz nz_rpz 0 0
 fn_rpz FB xch.xsh.x vn_rpz 1
-xrep_rs nrep_rs 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=32.295
+xrep_rs nrep_rs 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=14.388
 vrep_rs nrep_rs 0 0.1
 rn_rs nz_rs 0 1meg
 vn_rs nz_rs 0 0
 fn_rs xch.xsh.x xch.xsh.sum vn_rs 1
-xrep_r2 nrep_r2 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=263.86
+xrep_r2 nrep_r2 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96.108
 vrep_r2 nrep_r2 0 0.1
 rn_r2 nz_r2 0 1meg
 vn_r2 nz_r2 0 0
