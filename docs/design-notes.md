@@ -48,6 +48,36 @@ Figures that stand in the README come from the sign-off benches, not from here.
   would take some 40 minutes to charge. Fix: pfet_01v8_lvt devices. It still
   takes about 50 s at tt: see the open items in the README.
 
+## shaper and buffer
+
+- **Shaper and buffer noise was about 290 e**, 60 % of its power above 2 MHz,
+  where neither the shaping nor the op-amp's output stage limits it. Fix: a
+  5 kOhm resistor in series with OUT (a 50 ns pole with the 10 pF load) and a
+  larger follower.
+- **The gain was 4.4 % low and the peak 74 ns late** with Cc 8 pF: the op-amp's
+  loop gain is only about 10 at the signal's frequencies. Fix: Cc 4 pF with
+  Rz 2.5 kOhm.
+- **The op-amp's input pair left saturation at ff 85 C, 1.98 V** with its body
+  on its source. Fix: body at VDD.
+- **False operating points:** the summing node settled at about -900 V in some
+  runs, on a negative-resistance branch of res_xhigh_po's behavioural body at
+  hundreds of volts. Fix: two small n+/p-well clamp diodes to VSS on the
+  summing node and on the node between Cpz || Rpz and Rs (reverse biased in
+  operation).
+- **Clamp diodes to VDD leaked 4 to 5 nA in transient but not in .op** and
+  moved OUT_SH by about 5 mV. Fix: removed.
+- **In the whole channel the peak came 1.32 us after the pulse, not 1.0 us.**
+  The poles had been set with an ideal step into the shaper; at 250 pF the
+  preamplifier's closed loop has a rise time constant of about a quarter of
+  Rf Cf (crossover 0.59 MHz against 0.16 MHz), so its two closed-loop poles lie
+  together near 0.5 us and OUT_PA is no step with a 1 us decay. Shorter poles
+  alone raised the gain to 4.7 mV/fC, past the level table's swing. Fix: a sweep
+  of the whole channel at tt (tau1 0.2 to 0.4 us, tau2 0.8 to 1.4 us, G 4 and
+  2) chose G = R2/(Rs+Rpz) = 2, tau1 = 0.30 us and tau2 = 1.10 us: 1000 ns and
+  2.26 mV/fC, no undershoot (tau2 under Rf Cf gave undershoot). bias_dist's
+  divider became 2:1 (3 VREF_SH - 2 VREF_PA = Vt). The peaking still moves
+  with the R/C corners (open in signoff/pending).
+
 ## Benches
 
 - **The pulse carried 33 fC, not 30** (in a block deck): a PULSE with 1 ns
@@ -64,5 +94,10 @@ Figures that stand in the README come from the sign-off benches, not from here.
 - **ngspice names noise generators two ways** (onoise_total.DEVICE.id for
   MOSFETs, onoise_total_DEVICE_thermal for resistors): noise_shares.py reads
   both, and fails unless the generators add up to onoise_total.
+- **An early preamp draft's operating point went through dynamic gmin
+  stepping**, during which res_xhigh_po's body expression overflowed ("out of
+  range for ^"): an ngspice error, which voids a sign-off run. The final
+  preamp converges without it; .option gminsteps=0 (straight to source
+  stepping) also worked, and is not used.
 - **`$d[vds]` in a control loop is read as an index of the variable $d**: the
   headroom bench lists its devices one line each.
