@@ -103,7 +103,7 @@ xa1c VREF_PA VBPC A1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5
 xrpa VREF_PA VSS VSS sky130_fd_pr__res_high_po w=1 l=68.7
 
 * === VREF_SH filter: TAP -> weak-inversion nFET resistor xqr -> VREF_SH, 30.6 pF ===
-* The shaper's DC gain brings VREF_SH's noise to OUT_SH x5 down to 1 Hz (the ENC bench
+* The shaper's DC gain brings VREF_SH's noise to OUT_SH x3 down to 1 Hz (the ENC bench
 * integrates from 1 Hz), and the preamp filters VREF_PA to ~DC, so no cancellation
 * helps above ~mHz: the pole must sit well below 1 Hz. xqr (W/L 0.042) is gated by a
 * replica xq1 (W/L 8) that carries ~12 nA (xq0: a 1/800 pFET copy) from G into

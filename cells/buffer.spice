@@ -1,8 +1,8 @@
 * buffer: output source follower of parcel-csa, drives OUT into 10 pF.
 * Ports:
 *   VDD VSS   supply (1.62 .. 1.98 V)
-*   IN        from OUT_SH: ~1.2 V baseline, falls up to 0.33 V for 120 fC
-*   OUT       0.585 V baseline at tt (0.55 V at ss -40 C 1.62 V), falls 0.30 V at 120 fC; 10 pF load
+*   IN        from OUT_SH: ~1.2 V baseline, falls up to ~0.27 V for 120 fC
+*   OUT       ~0.63 V baseline at tt (0.52 V at ss -40 C 1.62 V), falls ~0.27 V at 120 fC; 10 pF load
 *   VBN       gate voltage of the nFET unit (nfet_01v8 w=5 l=1, 10 uA at Vds ~0.3 V)
 * Gain 0.989 at the pulse peak (body tied to source: no body effect), 103 uA at tt (budget 100 uA).
 * Output filter: Ro ~5 kOhm in series with OUT makes, with the 10 pF load, a 50 ns pole (3.2 MHz). It carries no

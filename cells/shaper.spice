@@ -3,22 +3,23 @@
 *   VDD VSS   supply (1.62 .. 1.98 V)
 *   IN        from OUT_PA: VREF_PA (~0.25 V) at DC, a step of Q/Cf (2 mV/fC, rising) decaying with Rf*Cf = 1 us
 *   OUT_SH    to the buffer: baseline 3*VREF_SH - 2*VREF_PA (~1.2 V at tt), falls ~2.3 mV/fC (0.27 V at 120 fC)
-*   VREF_SH   op-amp + input (~0.44 V at tt), high impedance is fine (gate only)
+*   VREF_SH   op-amp + input (~0.58 V at tt), high impedance is fine (gate only)
 *   VBP VBPC VBN VBNC   bias gate voltages of the unit devices (see architecture); VBPC, VBN, VBNC are not
 *             used by this first cut (no room for a cascode at ss -40 C 1.62 V, no nFET sink needed)
 * Network (from IN): Cpz || Rpz -> node X -> Rs -> SUM (op-amp - input) ; feedback R2 || C2 from OUT_SH to SUM.
 *   H(s) = -G (1 + s*Rpz*Cpz) / ((1 + s*tau1)(1 + s*tau2)),  G = R2/(Rs+Rpz) = 2
 *   Rpz*Cpz = Rf*Cf = 1 us (same device types as Rf, Cf), tau1 = (Rs||Rpz)*Cpz = 0.30 us, tau2 = R2*C2 = 1.10 us:
-*   the zero cancels the preamp's 1 us decay, leaving two unequal real poles (F14). With the op-amp's finite
-*   bandwidth (~+60 ns) and the buffer's 50 ns output pole, the peak at OUT comes 1.0 us after the input step
-*   with 2.5 mV/fC at OUT (2.53 mV/fC at OUT_SH).
+*   the zero sits on Rf*Cf, leaving two unequal real poles (F14). At 250 pF the preamplifier's closed loop
+*   is no step with a 1 us decay (its rise time constant is about a quarter of Rf*Cf), so tau1 and tau2 were
+*   chosen in the whole channel (a sweep at tt, docs/design-notes.md): the peak at OUT comes 1.0 us after the
+*   detector pulse, with 2.26 mV/fC at OUT (benches/gain.sp).
 * All three resistors of the network are res_xhigh_po of one width, so G = R2/(Rs+Rpz) holds over process and
 * temperature (the baseline depends on it, F12) and tau1, tau2 track Rf*Cf (the peak per fC then depends on Cf
 * only). NOTE for noise benches (F15): ngspice makes no thermal noise in a res_xhigh_po body; add 4kT/R across
 * Rpz 49.6 kOhm (IN to x<inst>.x), Rs 21.3 kOhm (x<inst>.x to x<inst>.sum), R2 142 kOhm (x<inst>.sum to OUT_SH)
 * (bodies at tt; hierarchical node names work in ngspice). Without them the shaper's noise is understated ~35%.
 * Budget: ~150 uA (tail 40 uA + stage 2 100 uA: 143 uA at tt, the units above their 0.3 V reference Vsd).
-* Noise (shaper + buffer, at OUT over 2.5 mV/fC, 1 Hz..100 MHz, tt): ~213 e; bias noise on VBP/VBN not included.
+* Noise (shaper + buffer, whole channel at tt, benches/noise.sp): ~190 e with the added 4kT/R of Rpz, Rs, R2.
 .subckt shaper VDD VSS IN OUT_SH VREF_SH VBP VBPC VBN VBNC
 
 *** pole-zero / CR-RC network (res_xhigh_po w=1.41: R = 1477*(l-0.059) + 136 ohm at tt)
@@ -42,13 +43,14 @@ xdsn VSS SUM sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
 xdxn VSS X sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
 
 *** op-amp stage 1: pfet_01v8_lvt pair, nfet_01v8_lvt mirror load
-* tail: 4 pFET units at VBP = 40 uA; not cascoded: at ss -40 C 1.62 V the tail keeps only 0.35..0.40 V of Vsd
+* tail: 4 pFET units at VBP = 40 uA; not cascoded: at ss -40 C 1.62 V, with VREF_SH ~0.54 V, the tail keeps only
+* 0.22 V of margin from saturation (benches/headroom.sp)
 xmt TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 m=4 mult=4
 * input pair, 20 uA each, near weak inversion (gm ~0.33 mS): L=2 for output resistance, 600 um^2 each for 1/f
-* (the shaper's op-amp noise reaches OUT with gain 5 down to DC); - input (SUM) on M1, + input (VREF_SH) on M2.
+* (the shaper's op-amp noise reaches OUT with gain 3 (1 + G) down to DC); - input (SUM) on M1, + input (VREF_SH) on M2.
 * Body at VDD: the body effect lifts the common source ~0.15 V, which keeps the pair saturated above the mirror
-* (~0.65 V) at ff 85 C with VREF_SH as low as 0.38 V (with body = source the pair left saturation there), while the
-* tail keeps Vsd >= 0.35 V at ss -40 C 1.62 V with VREF_SH 0.5 V
+* (~0.65 V) at ff 85 C (with body = source the pair left saturation there with VREF_SH at 0.38 V, before the
+* shaper's DC gain became 2 and VREF_SH rose to ~0.58 V)
 xm1 D1 SUM TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=2 m=6 mult=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xm2 N1 VREF_SH TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=2 m=6 mult=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
 * mirror load: nfet_01v8_lvt keeps the pair drains ~0.65 V (pair Vsd ~0.45 V); long L=8 (192 um^2) for low 1/f

@@ -73,6 +73,21 @@ SystemVerilog logic and its flow, the datasheet.
 
 OUT_PA, OUT_SH and OUT for 30 fC into 250 pF at tt (`make typical`).
 
+## Where the first cut departs from the plan
+
+- The shaper's DC gain G = R2/(Rs+Rpz) is 2, not 4, and its poles are 0.30 and
+  1.10 us: with the preamplifier's real response at 250 pF that gives 1.0 us
+  peaking at tt and 2.26 mV/fC at OUT (the plan's target was 2.5 mV/fC; no
+  row bounds the gain itself, only its spread). bias_dist's divider is 2:1 to
+  match, so 3 VREF_SH - 2 VREF_PA = Vt, the OUT_SH baseline (F12).
+- Rs and R2 are res_xhigh_po like Rpz, so that G and the poles track; the noise
+  bench adds the missing 4kT/R across all four res_xhigh_po (F15).
+- The buffer has 5 kOhm in series with OUT: a 50 ns pole with the 10 pF load.
+- The monitor is steered to IMON or to VSS, never switched off, so that MON_EN
+  does not kick VBP: its 12 uA always flows.
+- preamp_core leaves VBN and VBNC unused (it makes its sinks' and cascodes' bias
+  locally); the shaper leaves VBPC, VBN and VBNC unused. The ports stay.
+
 ## Commands
 
     make typical        # whole channel, 30 fC hit, tt, 27 C, 1.8 V: figures and docs/typical.png
