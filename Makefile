@@ -42,6 +42,7 @@ mc: $(DEPS)
 
 # The loop-gain probe's formula against a loop known in closed form.
 probe-check:
+	@mkdir -p build
 	@cd tests && ngspice -b loop_probe.sp > ../build/loop_probe.log 2>&1
 	@$(PYTHON) scripts/check_probe.py build/loop_probe.log
 
