@@ -9,9 +9,11 @@ xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
 cdet IN VSS 250p
 ileak IN VSS DC 0
 .control
+set chan = xch.xo
+.include inc/tempco.ctl
 op
 let o = v(out)
-let s = v(xch.xo.out_sh)
+let s = v(xch.out_sh)
 let vs = v(vdd)
 set o0 = $&o
 set s0 = $&s
@@ -19,13 +21,13 @@ set vsup = $&vs
 alter ileak dc = 10n
 op
 let o = v(out)
-let s = v(xch.xo.out_sh)
+let s = v(xch.out_sh)
 set o1 = $&o
 set s1 = $&s
 alter ileak dc = -10n
 op
 let o = v(out)
-let s = v(xch.xo.out_sh)
+let s = v(xch.out_sh)
 let outs = vector(3)
 let shs = vector(3)
 let outs[0] = $o0

@@ -11,7 +11,18 @@ xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
 cdet IN VSS 250p
 * 30 fC: 3 uA for 10 ns (1 ns edges, 9 ns flat), drawn out of IN at 5 us
 idet IN VSS PULSE(0 3u 5u 1n 1n 9n 100u)
+
+* RF AND CF REPLICAS
+* their product against its tt, 27 C value scales the 1 us peaking to this corner
+xrep_rf nrep_rf 0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.5
+vrep_rf nrep_rf 0 0.1
+xrep_cf 0 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 .control
+set chan = xch.xo
+.include inc/tempco.ctl
+alter @b.xrep_rf.brbody[tc1] = tcx1
+alter @b.xrep_rf.brbody[tc2] = 2.7e-6
+alter @b.xrep_rf.brbody[dtemp] = 2
 tran 10n 25u
 meas tran vbase find v(out) at=4.98u
 meas tran vlow min v(out) from=5u to=15u
@@ -22,8 +33,13 @@ let mv_per_fc = 1000*(vbase - vlow)/30
 let tpeak_ns = (tlow - 5e-6)*1e9
 let past = vhigh - vbase
 let undershoot_pct = 100*(past + abs(past))/2/(vbase - vlow)
-print mv_per_fc tpeak_ns undershoot_pct
+* Rf Cf of the replicas at tt, 27 C
+let rc_tt = 0.99606e-6
+let rc_corner = 0.1/abs(i(vrep_rf))*@c.xrep_cf.c1[capacitance]
+let rc_scale = rc_corner[0]/rc_tt
+let tpeak_scaled = tpeak_ns/(1000*rc_scale)
+print mv_per_fc tpeak_ns undershoot_pct rc_scale tpeak_scaled
 * the waveforms of the datasheet's typical plot (make typical)
-wrdata typical_wave.txt v(xch.out_pa) v(xch.xo.out_sh) v(out)
+wrdata typical_wave.txt v(xch.out_pa) v(xch.out_sh) v(out)
 .endc
 .end

@@ -9,6 +9,8 @@ parcel-csa gmtemp: gm of an input-pair device over temperature, one run
 xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
 cdet IN VSS 250p
 .control
+set chan = xch.xo
+.include inc/tempco.ctl
 set temp = 27
 op
 let g = @m.xch.xo.xpa.xm2.msky130_fd_pr__pfet_01v8[gm]

@@ -11,6 +11,8 @@ cdet IN VSS 250p
 * 120 fC: 12 uA for 10 ns drawn out of IN
 idet IN VSS PULSE(0 12u 5u 1n 1n 9n 100u)
 .control
+set chan = xch.xo
+.include inc/tempco.ctl
 save @m.xch.xo.xpa.xtail.msky130_fd_pr__pfet_01v8[vds] @m.xch.xo.xpa.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xch.xo.xpa.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xch.xo.xpa.xm1.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xch.xo.xpa.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xch.xo.xpa.xm2.msky130_fd_pr__pfet_01v8[vdsat]

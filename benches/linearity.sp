@@ -8,6 +8,8 @@ parcel-csa linearity: INL over 3 to 120 fC into 250 pF
 xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
 cdet IN VSS 250p
 .control
+set chan = xch.xo
+.include inc/tempco.ctl
 tran 10n 137u
 .include inc/train_charges.ctl
 let tfirst = 5e-6

@@ -5,12 +5,11 @@ parcel-csa mc: one mismatch sample against the same run's mismatch-free channel
 * bench's probe, between OUT_PA and FB) is at least mc_pm_min_deg at both
 * 10 pF and 250 pF; else 0. Mismatch-free: alterparam mc_mm_switch=0 and reset;
 * the sample keeps its draw across reset. The tolerances come from the
-* corner's parameters (defaults here for a run by hand at another corner).
-.param mc_ibias_tol=0.25 mc_gain_tol=0.20 mc_pm_min_deg=45
+* corner's parameters: a corner without them fails.
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA FB parcel_channel_open
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA FB OUT_SH OUT_SH parcel_channel_open
 vinj FB OUT_PA DC 0 AC 1
 iinj 0 FB DC 0 AC 0
 cdet IN VSS 250p
@@ -22,6 +21,9 @@ rtolg tolg 0 1meg
 vpmmin pmmin 0 {mc_pm_min_deg}
 rpmmin pmmin 0 1meg
 .control
+set chan = xch
+let vsup = @vdd[dc]
+set vsupply = $&vsup
 alterparam mc_mm_switch=0
 reset
 .include inc/mc_state.ctl

@@ -13,6 +13,8 @@ vten TEST_EN 0 PULSE(0 {vdd} 5u 1n 1n 30u 200u)
 * 1 fC: 0.1 uA for 10 ns drawn out of IN
 idet IN VSS PULSE(0 0.1u 70u 1n 1n 9n 200u)
 .control
+set chan = xch.xo
+.include inc/tempco.ctl
 tran 10n 85u
 meas tran vb0 find v(out) at=4.98u
 meas tran up1 max v(out) from=5u to=35u

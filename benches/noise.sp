@@ -12,12 +12,19 @@ parcel-csa noise: ENC of the channel, 250 pF detector, 1 us peaking
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON FB FB parcel_channel_open
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON FB FB OUT_SH OUT_SH parcel_channel_open
 cdet IN VSS 250p
 * 30 fC: 3 uA for 10 ns drawn out of IN at 5 us; AC 1 makes it the noise input
 idet IN VSS DC 0 AC 1 PULSE(0 3u 5u 1n 1n 9n 100u)
 .include inc/xhigh_noise.inc
 .control
+set chan = xch
+.include inc/tempco.ctl
+foreach rxh xrep_rf xrep_rpz xrep_rs xrep_r2
+  alter @b.{$rxh}.brbody[tc1] = tcx1
+  alter @b.{$rxh}.brbody[tc2] = 2.7e-6
+  alter @b.{$rxh}.brbody[dtemp] = 2
+end
 op
 .include inc/xhigh_noise.ctl
 noise v(out) idet dec 20 1 100meg 1

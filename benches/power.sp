@@ -7,6 +7,8 @@ parcel-csa power: idle supply power, test mode off
 xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
 cdet IN VSS 250p
 .control
+set chan = xch.xo
+.include inc/tempco.ctl
 tran 50n 40u
 meas tran iavg avg i(vdd) from=20u to=40u
 meas tran vavg avg v(vdd) from=20u to=40u

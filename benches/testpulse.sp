@@ -14,6 +14,10 @@ xt VDD VSS IN_T OUT_T TEST_EN_T TEST_IN_T IMON parcel_channel
 cfix IN_T VSS 10p
 cout_t OUT_T VSS 10p
 .control
+set chan = xd.xo
+.include inc/tempco.ctl
+set chan = xt.xo
+.include inc/tempco.ctl
 tran 10n 545u
 .include inc/train_charges.ctl
 let tfirst = 5e-6

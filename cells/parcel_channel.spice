@@ -14,15 +14,16 @@
 * (1: TEST_IN drives Cinj, monitor on); TEST_IN Cinj's bottom plate; IMON
 * 1/100 of the preamp tail current into a tester held at 0.9 V.
 
-.subckt parcel_channel_open VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA FB
+.subckt parcel_channel_open VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA FB OUT_SH FB_SH
 xref VDD VSS IREF cgm_ref
 xbias VDD VSS IREF MON_EN IMON VBP VBPC VBN VBNC VREF_PA VREF_SH bias_dist
 xctl VDD VSS TEST_EN PARK MON_EN test_ctrl
-xpa VDD VSS IN FB OUT_PA TEST_IN PARK VREF_PA VBP VBPC VBN VBNC preamp_core
-xsh VDD VSS OUT_PA OUT_SH VREF_SH VBP VBPC VBN VBNC shaper
+xflt VDD VSS VREF_PA VBP VF VBPF input_filter
+xpa VDD VSS IN FB OUT_PA TEST_IN PARK VF VBPF VBPC VBN VBNC preamp_core
+xsh VDD VSS OUT_PA OUT_SH FB_SH VREF_SH VBP VBPC VBN VBNC shaper
 xbuf VDD VSS OUT_SH OUT VBN buffer
 .ends parcel_channel_open
 
 .subckt parcel_channel VDD VSS IN OUT TEST_EN TEST_IN IMON
-xo VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA OUT_PA parcel_channel_open
+xo VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA OUT_PA OUT_SH OUT_SH parcel_channel_open
 .ends parcel_channel

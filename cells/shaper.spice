@@ -20,7 +20,7 @@
 * (bodies at tt; hierarchical node names work in ngspice). Without them the shaper's noise is understated ~35%.
 * Budget: ~150 uA (tail 40 uA + stage 2 100 uA: 143 uA at tt, the units above their 0.3 V reference Vsd).
 * Noise (shaper + buffer, whole channel at tt, benches/noise.sp): ~190 e with the added 4kT/R of Rpz, Rs, R2.
-.subckt shaper VDD VSS IN OUT_SH VREF_SH VBP VBPC VBN VBNC
+.subckt shaper VDD VSS IN OUT_SH FB_SH VREF_SH VBP VBPC VBN VBNC
 
 *** pole-zero / CR-RC network (res_xhigh_po w=1.41: R = 1477*(l-0.059) + 136 ohm at tt)
 * Rpz 49.7 kOhm: Rpz*Cpz = 1.00 us = Rf*Cf
@@ -30,9 +30,9 @@ xcpz IN X sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4 mult=4
 * Rs 21.3 kOhm: tau1 = (Rs||Rpz)*Cpz = Rs/(Rs+Rpz) * 1 us = 0.30 us
 xrs X SUM VSS sky130_fd_pr__res_xhigh_po w=1.41 l=14.388
 * R2 142.0 kOhm = 2*(Rs+Rpz): DC gain G = 2 (bias_dist's 2:1 divider makes 3*VREF_SH - 2*VREF_PA = Vt)
-xr2 SUM OUT_SH VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96.108
+xr2 SUM FB_SH VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96.108
 * C2 7.75 pF: tau2 = R2*C2 = 1.10 us; bottom plate on OUT_SH
-xc2 SUM OUT_SH sky130_fd_pr__cap_mim_m3_1 w=62.04 l=62.04
+xc2 SUM FB_SH sky130_fd_pr__cap_mim_m3_1 w=62.04 l=62.04
 
 * clamp diodes to VSS (n+/p-well, 0.5 x 0.5 um, reverse biased in operation: < 1 pA, ~1 fF) keep the summing node SUM
 * and the node X above ~-0.6 V under overload; they also keep ngspice off a false operating point in which the

@@ -4,3 +4,5 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 vimon IMON 0 0.9
 cout OUT VSS 10p
+* the corner's res_xhigh_po sheet resistance, for inc/tempco.ctl
+vrs rsq 0 {sw_sky130_fd_pr__res_xhigh_po_rs}

@@ -1,10 +1,16 @@
-* One state of the mc bench: preamp tail current, gain at 250 pF, phase margin
+* One state of the mc bench: preamp tail current (100 times IMON's), gain at 250 pF, phase margin
 * at 250 pF and 10 pF. Leaves the control variables st_itail (A), st_gain
 * (mV/fC), st_pm250 and st_pm10 (degrees).
+.include tempco.ctl
 alter cdet = 250p
+
+* TAIL CURRENT FROM IMON
+* the monitor conducts to IMON only in test mode
+alter @vten[dc] = $vsupply
 op
-let it = abs(@m.xch.xpa.xtail.msky130_fd_pr__pfet_01v8[id])
+let it = 100*abs(i(vimon))
 set st_itail = $&it
+alter @vten[dc] = 0
 tran 10n 15u
 meas tran vbase find v(out) at=4.98u
 meas tran vlow min v(out) from=5u to=15u

@@ -29,4 +29,4 @@ xrep_r2 nrep_r2 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96.108
 vrep_r2 nrep_r2 0 0.1
 rn_r2 nz_r2 0 1meg
 vn_r2 nz_r2 0 0
-fn_r2 xch.xsh.sum xch.out_sh vn_r2 1
+fn_r2 xch.xsh.sum OUT_SH vn_r2 1
