@@ -24,15 +24,15 @@
 
 * --- gm-setting pair (pfet_01v8, l=0.5 like the input pair), K = 4 ---
 * unit: W = 50 um at 10 uA = 0.2 uA/um (the input pair's density); 5 fingers of 10
-xm1 X1 A VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=5 mult=5
+xm1 X1 A VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=10 mult=10
 * K*unit: W = 200 um at 10 uA, source on Rs; body tied to its own source (own
 * n-well) so that no body effect enters the Vgs difference
-xm2 X2 A S2 S2 sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=20 mult=20
+xm2 X2 A S2 S2 sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=40 mult=40
 * Rs = ~8.05 kOhm (res_high_po, w=2 for matching): sets 10 uA at tt 27 C
 xrs VDD S2 VSS sky130_fd_pr__res_high_po w=2 l=48.2
 * cascodes (same W/L as the pair) hold both pair devices at Vsd ~0.3 V at any VDD
-xm1c A C X1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=5 mult=5
-xm2c B C X2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=20 mult=20
+xm1c A C X1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=10 mult=10
+xm2c B C X2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=40 mult=40
 
 * --- nFET 1:1 mirror, self-cascoded: long bottom (l=4, low CLM and mismatch) ---
 * under a shorter top (l=1) sharing its gate; bottom Vds ~0.09 V, B ~0.76 V
