@@ -3,9 +3,11 @@
 * card's tc1 and tc2, so each one is restored here from the corner's sheet
 * resistance (source vrs). dtemp = 2 moves the B source's reference from
 * ngspice's tnom of 27 C to the card's 25 C. Needs the control variable chan,
-* the channel's instance path; re-run after every reset.
+* the channel's instance path; re-run after every reset. A name that is not in
+* the netlist is an ngspice error, which voids the run.
+.include rf_name.ctl
 let tcx1 = -1.47e-3 - 5e-7*@vrs[dc]
-foreach rxh xpa.xrf xsh.xrpz xsh.xrs xsh.xr2
+foreach rxh xpa.{$rfname} xsh.xrpz xsh.xrs xsh.xr2
   alter @b.{$chan}.{$rxh}.brbody[tc1] = tcx1
   alter @b.{$chan}.{$rxh}.brbody[tc2] = 2.7e-6
   alter @b.{$chan}.{$rxh}.brbody[dtemp] = 2
