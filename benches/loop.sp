@@ -22,6 +22,8 @@ idet IN VSS PULSE(0 3u 5u 1n 1n 9n 100u)
 .control
 set chan = xch
 .include inc/tempco.ctl
+set lgout = out_pa
+set lgfb = fb
 .include inc/loopgain.ctl
 let pm_deg = pmv
 let crossover_mhz = fcv/1e6

@@ -22,6 +22,8 @@ vpmmin pmmin 0 {mc_pm_min_deg}
 rpmmin pmmin 0 1meg
 .control
 set chan = xch
+set lgout = out_pa
+set lgfb = fb
 let vsup = @vdd[dc]
 set vsupply = $&vsup
 alterparam mc_mm_switch=0

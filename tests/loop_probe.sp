@@ -12,6 +12,8 @@ cin in 0 5p
 vinj fb out_pa dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 .control
+set lgout = out_pa
+set lgfb = fb
 .include ../benches/inc/loopgain.ctl
 let s = j(2*pi*frequency)
 let zo = 1/(2e-5 + s*1e-12)

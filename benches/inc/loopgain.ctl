@@ -1,10 +1,12 @@
-* Loop gain by Middlebrook's double injection at the probe vinj (from OUT_PA
-* to FB, + at FB) and iinj (into FB). Leaves pmv (degrees, at the last unity
-* crossing) and fcv (Hz) in the current plot, and the plot's T.
+* Loop gain by Middlebrook's double injection at the probe vinj (from the
+* output node to the feedback node, + at the feedback node) and iinj (into the
+* feedback node). Needs the control variables lgout and lgfb, the two nodes.
+* Leaves pmv (degrees, at the last unity crossing) and fcv (Hz) in the current
+* plot, and the plot's T.
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
 ac dec 40 1 1g
-let tv = -v(out_pa)/v(fb)
+let tv = -v($lgout)/v($lgfb)
 set lg_vplot = $curplot
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
@@ -15,10 +17,11 @@ let tvv = {$lg_vplot}.tv
 let tlg = (tvv*ti - 1)/(tvv + ti + 2)
 let tmag = mag(tlg)
 let tph = 180 + 180*cph(tlg)/pi
-* The last unity crossing of |T|, searched from the top of the sweep, and
-* interpolated in log f (ngspice's own meas ... cross=last proved unreliable
-* here: docs/design-notes.md). With no crossing pmv stays undefined and the
-* run fails.
+
+* LAST UNITY CROSSING
+* Searched from the top of the sweep and interpolated in log f, because
+* ngspice's meas ... cross=last proved unreliable. With no crossing pmv stays
+* undefined and the run fails.
 let lgf = real(frequency)
 let nlg = length(tmag)
 let kk = nlg - 1

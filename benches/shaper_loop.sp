@@ -1,0 +1,26 @@
+parcel-csa shaper loop: phase margin of the shaper op-amp's feedback loop
+* The whole channel with the preamplifier's loop closed (FB joined to OUT_PA),
+* 250 pF at IN, the buffer and the 10 pF on OUT in place. The op-amp's loop is
+* broken only between OUT_SH and FB_SH, the far end of R2 || C2, and the Miller
+* loop stays closed. Phase margin at the last unity crossing.
+.include ../cells/parcel_channel.spice
+.include inc/fixture.inc
+.include inc/detector_mode.inc
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA OUT_PA OUT_SH FB_SH parcel_channel_open
+cdet IN VSS 250p
+
+* MIDDLEBROOK PROBE
+vinj FB_SH OUT_SH DC 0 AC 1
+iinj 0 FB_SH DC 0 AC 0
+
+.control
+set chan = xch
+.include inc/tempco.ctl
+set lgout = out_sh
+set lgfb = fb_sh
+.include inc/loopgain.ctl
+let pm_deg = pmv
+let crossover_mhz = fcv/1e6
+print pm_deg crossover_mhz
+.endc
+.end
