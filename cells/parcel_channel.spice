@@ -16,9 +16,9 @@
 
 .subckt parcel_channel_open VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA FB OUT_SH FB_SH
 xref VDD VSS IREF cgm_ref
-xbias VDD VSS IREF MON_EN IMON VBP VBPC VBN VBNC VREF_PA VREF_SH bias_dist
+xbias VDD VSS IREF MON_EN IMON VBP VBPC VBN VBNC VREF_PA VREF_SH POR bias_dist
 xctl VDD VSS TEST_EN PARK MON_EN test_ctrl
-xflt VDD VSS VREF_PA VBP VF VBPF input_filter
+xflt VDD VSS VREF_PA VBP POR VF VBPF input_filter
 xpa VDD VSS IN FB OUT_PA TEST_IN PARK VF VBPF VBPC VBN VBNC preamp_core
 xsh VDD VSS OUT_PA OUT_SH FB_SH VREF_SH VBP VBPC VBN VBNC shaper
 xbuf VDD VSS OUT_SH OUT VBN buffer
