@@ -95,7 +95,7 @@ def classify(cells, generator):
     if block == "preamp_core" and index + 1 < len(chain):
         _, master, nodes = chain[index + 1]
         ports = cells[block][0]
-        if master == KIT + "res_xhigh_po":
+        if master.startswith(KIT + "res_xhigh_po"):
             return "rf_model_e"
         if master == KIT + "pfet_01v8" and len(nodes) >= 2:
             gate = nodes[1]
