@@ -11,8 +11,9 @@ CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 BENCHES  := gain linearity noise loop shaper_loop testpulse power startup powerup filters rftemp baseline headroom modechange
 DEPS     := build/.deps
 GDS      := build/layout/preamp_core.gds
+MERGED   := build/extracted/preamp_core_merged.spice
 
-.PHONY: typical corners mc layout layout-png test own-checks probe-check replica-check deps clean help
+.PHONY: typical corners mc layout extract layout-png test own-checks probe-check replica-check deps clean help
 
 help:
 	@echo "make typical       whole channel, 30 fC hit, tt, 27 C, 1.8 V: figures and doc/typical.png"
@@ -29,15 +30,15 @@ $(DEPS):
 deps: $(DEPS)
 
 # CHANNEL
-typical: $(DEPS)
+typical: $(DEPS) $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt
 	$(PYTHON) scripts/plot_typical.py build/signoff/parcel.sim.gain/spec/gain/tt/typical_wave.txt doc/typical.png
 
-corners: $(DEPS) $(GDS)
+corners: $(DEPS) $(MERGED)
 	@for b in $(BENCHES); do for c in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 
-mc: $(DEPS) $(GDS)
+mc: $(DEPS) $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) mc --corner ss_cold --samples 40 --at vdd=$(VDD)
 	$(SIGNOFF) sim $(CONFIG) mc --corner ss_hot --samples 40 --at vdd=$(VDD)
 
@@ -47,6 +48,12 @@ $(GDS): layout/preamp_core.py $(DEPS)
 
 layout: $(GDS)
 	$(SIGNOFF) run $(CORE)
+
+# Magic's extraction, then its parallel fingers merged for the channel's benches
+$(MERGED): $(GDS) scripts/merge_fingers.py
+	$(SIGNOFF) extract $(CORE) preamp_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/preamp_core.spice $@
+extract: $(MERGED)
 
 layout-png: $(GDS)
 	$(PYTHON) layout/plot_layout.py $(GDS) doc/preamp_core_layout.png
@@ -65,7 +72,7 @@ replica-check:
 own-checks: probe-check replica-check
 
 # both configurations run even when the first fails; each log ends on its verdict
-test: $(DEPS) own-checks $(GDS)
+test: $(DEPS) own-checks $(MERGED)
 	@$(SIGNOFF) run $(CORE) > build/signoff-core.log 2>&1; core=$$?; cat build/signoff-core.log; \
 	$(SIGNOFF) run $(CONFIG) > build/signoff-parcel.log 2>&1; parcel=$$?; cat build/signoff-parcel.log; \
 	test $$core -eq 0 && test $$parcel -eq 0

@@ -3,7 +3,8 @@
 Reads build/signoff/parcel/spec/values.csv (left by `signoff run` or
 `signoff sim`) and prints a markdown table: one line a row of the
 specification or of the project, one column a corner (the worst value where a
-row has several at one corner, as with cdet or the mismatch samples).
+row has several at one corner, as with cdet or the mismatch samples). The
+channel's benches simulate the preamplifier core from its extraction.
 Usage: results_table.py [values.csv]"""
 import csv
 import re
@@ -26,10 +27,13 @@ ROWS = {
     "gain_ff_cold": ("gain (mV/fC)", "", None),
     "gain_ff_hot": ("gain (mV/fC)", "", None),
     "gm_temp": ("gm over -40..85 C (%), stretch", "<= 15, tt", True),
+    "enc_typ": ("ENC at tt (e), stretch", "<= 2800, tt", True),
+    "peaking_tt": ("C1 peaking time (ns)", "950-1050, tt", None),
+    "peaking_scaled": ("C1 peaking over 1 us scaled by Rf Cf", "<= 1.05", True),
+    "rf_tempco": ("C2 Rf against the kit's tempco (%)", "<= 1", True),
     "pm_open": ("F7 phase margin, IN open (deg)", ">= 50", False),
     "crossover_open": ("F8 crossover, IN open (MHz), stretch", "<= 25", True),
     "rise_250p": ("F8 OUT_PA rise, 250 pF (ns)", "<= 450", True),
-    "peaking": ("F14 peaking time (ns)", "900-1100", None),
     "pz_undershoot": ("F14 PZ undershoot (%)", "<= 1", True),
     "mode_change": ("F10 mode change / 1 fC response", "<= 1", True),
     "out_baseline_low": ("F12 lowest OUT baseline (V)", ">= 0.45", False),
@@ -38,8 +42,13 @@ ROWS = {
     "startup_leak": ("F13 start-up leak (nA)", "<= 50", True),
     "startup_1ms": ("start-up ratio, 1 ms ramp", "0.95-1.05", None),
     "rf_noise_added": ("F15 Rf 4kT/R share (e)", ">= 300", None),
-    "vref_noise": ("F5 VREF_PA and bias share (e)", "<= 300", True),
+    "vref_noise": ("F5 bias and filter share (e)", "<= 300", True),
     "pair_noise": ("F6 input-pair share (e)", "", None),
+    "vf_leak": ("R1 VF shift for 1 pA (mV)", "<= 10", True),
+    "vref_sh_leak": ("R2 VREF_SH shift for 1 pA (mV)", "<= 10", True),
+    "powerup_settle": ("R3 OUT 10 ms after power-up (mV)", "<= 1", True),
+    "shaper_pm": ("R6 shaper op-amp phase margin (deg)", ">= 50", False),
+    "bias_start": ("R7 bias outputs 50 us after the ramp (%)", "<= 2", True),
 }
 
 values = {}
