@@ -8,26 +8,25 @@ cout OUT VSS 10p
 vrs rsq 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
 xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
 cdet IN VSS 250p
+* VF and VREF_SH hang on GOhm: at the default abstol of 1 pA their operating
+* point is only defined to a few mV, so this deck asks for 1 fA.
+.option abstol=1e-15
 .control
-set num_threads=1
 set chan = xch.xo
-.include inc/tempco.ctl
-
-* OPERATING POINT
-op
-let vsup = v(vdd)
-let vout = v(out)
+let vsup = @vdd[dc]
 set vdd_final = $&vsup
-set out_op = $&vout
 
 * RAMP FROM 0 V
-* The ramp is run at two maximum steps, and the figure is the worse of the two.
+* Each ramp starts from a reset circuit, because a transient with uic takes
+* the state an earlier analysis left behind. The figure is the worse of two
+* maximum steps.
 save v(out) v(xch.xo.por) v(xch.xo.vf) v(xch.xo.vref_pa) v(xch.xo.vref_sh) v(xch.xo.xbias.tap)
-foreach tmax 2u 1u
+foreach tmax 1u 2u
+  reset
+  .include inc/tempco.ctl
   tran 1u 10.01m 0 $tmax uic
   meas tran out_end find v(out) at=10.01m
-  let out_err = 1e3*abs(out_end - $out_op)
-  set out_err_$tmax = $&out_err
+  set out_end_$tmax = $&out_end
 end
 meas tran por_fall when v(xch.xo.por)=$vdd_final/2 fall=1
 meas tran out_5ms find v(out) at=5.01m
@@ -36,12 +35,23 @@ meas tran vpa_end find v(xch.xo.vref_pa) at=10.01m
 meas tran vsh_end find v(xch.xo.vref_sh) at=10.01m
 meas tran tap_end find v(xch.xo.xbias.tap) at=10.01m
 let por_release_ms = 1e3*(por_fall - 10e-6)
-let out_err_5ms_mv = 1e3*abs(out_5ms - $out_op)
-let out_err_2us_mv = $out_err_2u
-let out_err_1us_mv = $out_err_1u
-let out_err_mv = max(out_err_2us_mv, out_err_1us_mv)
 let vf_offset_uv = 1e6*(vf_end - vpa_end)
 let vsh_offset_uv = 1e6*(vsh_end - tap_end)
+set out_5ms_v = $&out_5ms
+set por_ms = $&por_release_ms
+set vf_uv = $&vf_offset_uv
+set vsh_uv = $&vsh_offset_uv
+
+* OPERATING POINT
+op
+let out_op = v(out)
+let out_err_5ms_mv = 1e3*abs($out_5ms_v - out_op)
+let out_err_2us_mv = 1e3*abs($out_end_2u - out_op)
+let out_err_1us_mv = 1e3*abs($out_end_1u - out_op)
+let out_err_mv = max(out_err_2us_mv, out_err_1us_mv)
+let por_release_ms = $por_ms
+let vf_offset_uv = $vf_uv
+let vsh_offset_uv = $vsh_uv
 print por_release_ms out_err_5ms_mv out_err_2us_mv out_err_1us_mv out_err_mv vf_offset_uv vsh_offset_uv
 .endc
 .end

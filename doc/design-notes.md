@@ -164,6 +164,43 @@ crossover with IN open near 45 MHz.
   the shaper's summing node at +9 V) through dynamic gmin stepping. Fix:
   operating points go straight to source stepping (signoff/parcel.toml).
 
+## Drawn core
+
+The core is drawn by layout/preamp_core.py as rows of fingers strapped on
+second metal, one third-metal trunk a net in a column beside the rows, and the
+passives reached on fourth metal. The pair is in common centroid over four rows
+with dummies at each row end.
+
+- **urpm was 0.75 um wide on Rf** (KLayout urpm.1a). Fix: rpm and urpm at least
+  1.27 um.
+- **A head contact sat 0.005 um from its first-metal edge** on the w 1
+  resistors (m1.4). Fix: first metal covers the whole head.
+- **Rf's narrow ring had a second-metal stub whose vias overlapped its VSS
+  stack** (via.1a, via.2). Fix: no stubs on the rings around passives.
+- **Magic found 590 p-diffusion and 89 n-diffusion points more than 15 um from
+  a tap** (LU.2, LU.3) in the 20 um fingers. Fix: tap strips along both sides
+  of every row, joined to the ring.
+- **A MIM's fourth-metal wire crossed the stack that ties Rf's ring to VSS**
+  on a test cell with a smaller Cc, which shorted CZ to VSS in LVS. Fix: the
+  passives are placed clear of Rf's three fourth-metal pads.
+- **The estimated wire loads had to leave the schematic** once the core was
+  drawn: LVS refuses ideal capacitors. Extraction gives IN 0.75 pF, XA and XB
+  1.24 pF (0.7 pF of it coupling to TAIL inside the pair) and OUT_PA 0.44 pF,
+  against the 1, 0.2, 0.2 and 0.3 pF that were estimated.
+- **MIM edges add about 4.5 % to each MIM** in the extraction: Cf gains 22.7 fF,
+  so the gain at OUT fell from 2.27 to 2.20 mV/fC at tt and Rf Cf sits 4.5 %
+  above Rpz Cpz. No row is missed. Drawing Cf at 15.3 um would bring the
+  extracted Cf back to 0.50 pF.
+- **The extracted core made the channel's transients about twenty times
+  slower** (testpulse over 12 minutes a corner), because Magic writes one
+  instance a finger, 935 MOSFETs in all. Fix: scripts/merge_fingers.py merges
+  each group of parallel fingers into one device with m and mult, so the kit's
+  mismatch scales with the group's area; the parasitic capacitors stay as
+  extracted. Gain and peaking at tt agreed to 0.02 %.
+- **The benches reached Rf by its schematic name**, which the extraction
+  renumbers. Rf's extracted name is kept in benches/inc/rf_name.ctl, and a
+  missing name voids the run.
+
 ## Benches
 
 - **The pulse carried 33 fC, not 30** (in a block deck): a PULSE with 1 ns
