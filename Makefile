@@ -13,7 +13,7 @@ DEPS     := build/.deps
 GDS      := build/layout/preamp_core.gds
 MERGED   := build/extracted/preamp_core_merged.spice
 
-.PHONY: typical corners mc layout extract layout-png test own-checks probe-check replica-check deps clean help
+.PHONY: typical corners mc layout extract layout-png test own-checks probe-check replica-check script-check deps clean help
 
 help:
 	@echo "make typical       whole channel, 30 fC hit, tt, 27 C, 1.8 V: figures and doc/typical.png"
@@ -69,7 +69,11 @@ probe-check:
 replica-check:
 	@$(PYTHON) scripts/check_replicas.py
 
-own-checks: probe-check replica-check
+# the project's own measurement scripts on cases with known answers
+script-check:
+	@$(PYTHON) tests/check_scripts.py
+
+own-checks: probe-check replica-check script-check
 
 # both configurations run even when the first fails; each log ends on its verdict
 test: $(DEPS) own-checks $(MERGED)

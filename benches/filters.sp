@@ -11,11 +11,8 @@ xflt VDD VSS VREF_PA VBP POR VF VBPF input_filter
 ileakf VF VSS DC 0
 ileaks VREF_SH VSS DC 0
 * At the default abstol of 1 pA a GOhm node's operating point is only defined
-* to a few mV, which would swamp the 1 pA shift itself. gminsteps=10 takes back
-* the configuration's straight source stepping, which left the leak cases up
-* to 3 mV off the small-signal 1 pA/gds here; this deck holds no res_xhigh_po,
-* whose false state that setting avoids elsewhere.
-.option abstol=1e-15 gminsteps=10
+* to a few mV, which would swamp the 1 pA shift itself.
+.option abstol=1e-15
 
 .control
 save v(vf) v(vref_pa) v(vref_sh) v(xbias.tap) v(por) @m.xflt.xfr.msky130_fd_pr__nfet_01v8[gds] @m.xbias.xsr.msky130_fd_pr__nfet_01v8[gds]

@@ -20,6 +20,10 @@ vtolg tolg 0 {mc_gain_tol}
 rtolg tolg 0 1meg
 vpmmin pmmin 0 {mc_pm_min_deg}
 rpmmin pmmin 0 1meg
+* Operating points go straight to source stepping here: dynamic gmin stepping
+* led a mismatch sample at ss_hot into a false state with IN at -3 V and the
+* shaper's summing node at +9 V (res_xhigh_po's behavioural body).
+.option gminsteps=0
 .control
 set chan = xch
 set lgout = out_pa

@@ -1,0 +1,75 @@
+"""Checks of the project's own measurement scripts on cases with known answers.
+
+noise_shares.py sorts a small netlist's noise generators into their shares,
+and must fail on a missing file or on generators that do not add up to the
+total. merge_fingers.py merges parallel fingers, written in either order, and
+must fail on a netlist with nothing to merge. Prints one line a case, then the
+count of cases passed and failed; exits 1 if any failed.
+"""
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+results = []
+
+
+def run(script, args=(), env=None):
+    return subprocess.run([sys.executable, str(ROOT / script), *args], capture_output=True, text=True,
+                          env={**os.environ, **(env or {})})
+
+
+def check(name, passed, detail=""):
+    results.append(passed)
+    print(f"{'pass' if passed else 'FAIL'}  {name}{'' if passed else ': ' + detail}")
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        key, _, value = line.partition(" = ")
+        if value:
+            out[key] = float(value)
+    return out
+
+
+# NOISE SHARES
+shares = run("benches/noise_shares.py", env={"SIGNOFF_DIR": str(CASES / "noise_shares")})
+got = figures(shares.stdout)
+want = {"pair_e": 2.5, "preamp_other_e": 5.5, "rf_added_e": 2.5, "rf_model_e": 0.5, "shaper_e": 1.0, "vref_e": 0.0}
+check("noise_shares: shares of a known netlist", shares.returncode == 0 and all(abs(got.get(k, -1) - v) < 1e-6 for k, v in want.items()),
+      f"exit {shares.returncode}, {got}")
+
+with tempfile.TemporaryDirectory() as folder:
+    for name in ("run.sp", "noise_contrib.txt", "noise_gain.txt"):
+        shutil.copy(CASES / "noise_shares" / name, folder)
+    missing = run("benches/noise_shares.py", env={"SIGNOFF_DIR": folder})
+    check("noise_shares: a missing netlist fails", missing.returncode != 0, "exited 0")
+
+    shutil.copy(CASES / "noise_shares" / "cells.spice", folder)
+    contrib = pathlib.Path(folder, "noise_contrib.txt")
+    contrib.write_text(contrib.read_text().replace("1.32664991614e+01", "2.6532998e+01"))
+    garbled = run("benches/noise_shares.py", env={"SIGNOFF_DIR": folder})
+    check("noise_shares: generators that miss the total fail", garbled.returncode != 0, "exited 0")
+
+# MERGE FINGERS
+with tempfile.TemporaryDirectory() as folder:
+    merged_path = os.path.join(folder, "merged.spice")
+    merged = run("scripts/merge_fingers.py", (str(CASES / "merge_fingers" / "extracted.spice"), merged_path))
+    lines = pathlib.Path(merged_path).read_text().splitlines() if merged.returncode == 0 else []
+    device = [line for line in lines if line.startswith("X0 ")]
+    # X1 is reversed: its ad=6, as=2 count as as=6, ad=2; X2's ad is 1k
+    expected = "X0 D G S B sky130_fd_pr__nfet_01v8 ad=334.667 as=4.66667 pd=10 ps=23.3333 w=20 l=0.5 m=3 mult=3"
+    check("merge_fingers: three fingers, one reversed, become one device", device == [expected], f"{device}")
+    check("merge_fingers: a device on other nets stays apart", any(line.startswith("X3 OUT G S B") and "m=1 mult=1" in line for line in lines), f"{lines}")
+    check("merge_fingers: other lines are kept", "C0 D S 1.5f" in lines and any(line.startswith("X4 D OUT") for line in lines), f"{lines}")
+    nothing = run("scripts/merge_fingers.py", (str(CASES / "merge_fingers" / "no_mos.spice"), merged_path))
+    check("merge_fingers: a netlist with no MOSFET fails", nothing.returncode != 0, "exited 0")
+
+passed = sum(results)
+print(f"script checks: {passed} passed, {len(results) - passed} failed")
+sys.exit(0 if passed == len(results) else 1)

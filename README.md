@@ -33,6 +33,22 @@ OpenROAD flow, and the datasheet are not built yet (signoff/pending).
 
 RESULTS_TABLE
 
+## Departures from the plan
+
+- The shaper's DC gain R2/(Rs+Rpz) is 2 and its poles are 0.30 and 1.10 us,
+  which give 1 us peaking at tt with the preamplifier's real response at
+  250 pF. bias_dist's divider is 2:1 to match (3 VREF_SH - 2 VREF_PA = Vt).
+- Rs and R2 are res_xhigh_po like Rpz, so the gain and the poles track Rf Cf.
+- The VF and VBP filters are their own leaf, input_filter, beside the drawn
+  core. bias_dist makes POR, which bypasses the VF and VREF_SH filters for the
+  first 2.3 to 3.3 ms after the reference starts.
+- The buffer has 5 kOhm in series with OUT, a 50 ns pole with the 10 pF load.
+- The monitor is steered to IMON or to VSS, never switched off, so MON_EN does
+  not kick VBP. Its 13.5 uA always flows.
+- preamp_core leaves VBN and VBNC unused (it makes its sinks' and cascodes'
+  bias locally), and the shaper leaves VBPC, VBN and VBNC unused. The ports
+  stay.
+
 ## Commands
 
     make typical        # whole channel, 30 fC hit, tt, 27 C, 1.8 V: figures and doc/typical.png

@@ -161,8 +161,16 @@ crossover with IN open near 45 MHz.
   deck at ff_hot into a false state** (IN at -3.5 V, ENC 1e12 e). The variant
   was dropped, and OUT sits 4.6 mV higher for the 6 nA that enters TAP.
 - **A mismatch sample at ss_hot found a false operating point** (IN at -3 V,
-  the shaper's summing node at +9 V) through dynamic gmin stepping. Fix:
-  operating points go straight to source stepping (signoff/parcel.toml).
+  the shaper's summing node at +9 V) through dynamic gmin stepping. Fix: the
+  mc bench goes straight to source stepping. Set for every bench, the same
+  option left other operating points slightly off equilibrium (OUT 0.11 mV
+  high and drifting at ss_cold, so the test-pulse error rose from 0.01 % to
+  1.09 %), and it left the power-up and filter figures over their rows. It
+  stays in the mc bench alone.
+- **The GOhm nodes' operating point is only defined to abstol times R**, a few
+  mV at the default 1 pA, and a transient with uic takes the state that an
+  earlier analysis left. The filters and powerup benches ask for 1 fA, and each
+  power-up ramp starts from a reset circuit.
 
 ## Drawn core
 
