@@ -29,7 +29,7 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - port FB; the probe sits between OUT_PA and FB only, whole channel in
        place
      - loop (channel), core_loop (drawn core), mc
-     - met; PM FIGPM
+     - met; PM channel 71.1 to 81.5 deg; core alone 68.0 deg at worst
    * - F2
      - OUT's polarity was wrong, so the rows read the wrong edge
      - high
@@ -41,44 +41,44 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - high
      - nFET follower with its body on its source
      - baseline, headroom
-     - met; lowest OUT baseline FIGOUT
+     - met; lowest OUT baseline 0.524 V (ss_cold)
    * - F4
      - pfet_01v8 left little headroom, and stage 2 squeezed the sinks
      - high
      - VREF_PA 0.25 V, lvt stage 2
      - headroom (the core's devices read through replicas, R5)
-     - met; least margin FIGHR
+     - met; least margin 0.068 V (ss_hot)
    * - F5
      - VREF_PA's noise was not budgeted
      - medium
      - filtered VF; share printed by the noise bench
      - noise (vref_noise row, 300 e)
-     - met; FIGVREF
+     - met; 231 to 259 e (row 300 e)
    * - F6
      - the ENC budget was optimistic
      - high
      - re-budgeted, then the pair, tail, sinks and mirror reworked
        (design notes)
      - noise
-     - met; ENC FIGENC
+     - met; ENC 2210 to 3291 e, 2740 e at tt
    * - F7
      - an open input is the loop's worst feedback factor
      - high
      - PM with IN open as a project row
      - loop at 1 pF
-     - met; FIGPMOPEN
+     - met; 73.4 to 78.5 deg
    * - F8
      - crossover and rise time could not both hold over the corners
      - medium
      - crossover budget with IN open, rise row at 250 pF
      - loop
-     - met; rise FIGRISE
+     - met; rise 246 to 351 ns
    * - F9
      - the injection gate did not conduct mid-range
      - high
      - Cinj's bottom plate on TEST_IN, a pull-down while parked
      - testpulse
-     - met; FIGTP
+     - met; 0.03 to 0.21 %
    * - F10
      - every mode change injected full scale
      - high
@@ -102,26 +102,26 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - medium
      - sensed turn-off, leak printed
      - startup
-     - met; FIGLEAK
+     - met; 4.4 pA at most
    * - F14
      - the pole-zero network degenerates at equal poles
      - medium
      - unequal poles, Rpz Cpz on Rf Cf in the same device types
      - gain (undershoot, peaking rows)
-     - met; undershoot FIGUS
+     - met; undershoot 0.0003 % at most
    * - F15
      - res_xhigh_po's body is noiseless in ngspice
      - high
      - the noise bench adds 4kT/R across each res_xhigh_po from a replica
      - noise, ``make replica-check``
-     - met; Rf's added share FIGRF
+     - met; Rf's added share 365 to 517 e
    * - C1
      - no row read the peaking time, so a slower shaper passed the ENC row
      - high
      - peaking rows: tt within 1 us +- 5 %, every corner at most 5 % above
        1 us scaled by Rf Cf
      - gain (tpeak_ns, tpeak_scaled)
-     - tt met; ff_hot missed after three attempts, FIGPEAK (pending)
+     - tt met; ff_hot missed after three attempts, 1.178 (pending)
    * - C2
      - the benches dropped res_xhigh_po's temperature coefficient, so the gain
        row could pass while silicon fails
@@ -130,7 +130,7 @@ is a figure that could move past its limit unseen, low is a matter of method.
        extracted name), dtemp 2 for the card's 25 C; Rs and R2 are
        res_xhigh_po like Rpz
      - rftemp (Rf against the kit at -40, 27, 85 C), every bench
-     - met; FIGTC
+     - met; Rf within 0.003 % of the kit
    * - R1
      - VF hung on 0.2 TOhm behind an n-well junction: a pA leak moved it by
        263 mV at ss_hot
@@ -138,13 +138,13 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - one weak-inversion nFET in an isolated p-well on VREF_PA, 2.4 to
        6.5 GOhm; only zero-biased junctions on VF
      - filters (1 pA, row 10 mV)
-     - met; FIGVF
+     - met; 2.5 to 6.5 mV
    * - R2
      - VREF_SH's filter was below gmin's conductance, a simulator artefact
      - medium
      - the same element, conductance at least 165 times gmin
      - filters (1 pA, row 10 mV)
-     - met; FIGVSH
+     - met; 2.5 to 6.5 mV
    * - R3
      - power-up took minutes: OUT still 2.9 mV off after 100 s
      - high
@@ -153,7 +153,7 @@ is a figure that could move past its limit unseen, low is a matter of method.
        finding is that the timer does not re-arm on a short supply dip
        (pending, por-rearm)
      - powerup (OUT within 1 mV 10 ms after a 10 us ramp, two time steps)
-     - met; FIGPU
+     - met; 0.03 to 0.07 mV
    * - R4
      - the second reading's case C2 holds
      - high
@@ -172,13 +172,13 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - medium
      - loop broken between OUT_SH and FB_SH, whole channel in place
      - shaper_loop (row 50 deg)
-     - met; FIGSH
+     - met; 78.9 to 89.5 deg
    * - R7
      - the self-biased bias generators were not shown to start
      - medium
      - every bias output read 50 us after the ramp
      - startup (row 2 %)
-     - met; FIGBS
+     - met; 1.23 % at most (VREF_SH, ss_hot)
    * - R8
      - cells opened with summaries, comments were prose, docs/ and a
        configuration named people
