@@ -10,7 +10,7 @@
 * parcel_channel is parcel_channel_open with FB joined to OUT_PA.
 *
 * Ports: VDD VSS supply 1.62..1.98 V; IN detector wire (electrons are signal);
-* OUT into 10 pF, falls for signal, 2.5 mV/fC at tt; TEST_EN test mode
+* OUT into 10 pF, falls for signal, 2.2 mV/fC at tt; TEST_EN test mode
 * (1: TEST_IN drives Cinj, monitor on); TEST_IN Cinj's bottom plate; IMON
 * 1/100 of the preamp tail current into a tester held at 0.9 V.
 

@@ -2,8 +2,9 @@ Design review table
 ===================
 
 The plan was reviewed before the first cut (F1 to F15), its specification was
-read a second time (C1, C2), and the first cut was reviewed once it stood at tt
-(R1 to R8). Each case below names the test or run that covers it. Unless a
+read a second time (C1, C2), the first cut was reviewed once it stood at tt
+(R1 to R8), and the model, the test logic and the datasheet's curves were
+read once built (S1 to S3). Each case below names the test or run that covers it. Unless a
 line says otherwise, its figures come from ``make test`` (the sign-off runs of
 ``signoff/preamp_core.toml`` and ``signoff/parcel.toml``) with the preamplifier
 core extracted from its layout and every other block from its schematic, over
@@ -112,8 +113,10 @@ is a figure that could move past its limit unseen, low is a matter of method.
    * - F15
      - res_xhigh_po's body is noiseless in ngspice
      - high
-     - the noise bench adds 4kT/R across each res_xhigh_po from a replica
-     - noise, ``make replica-check``
+     - the noise bench adds 4kT/R across each res_xhigh_po from a replica;
+       the model adds Rf's and the shaper's 4kT/R from replicas with the
+       kit's tempco
+     - noise, model, ``make replica-check``
      - met; Rf's added share 365 to 517 e
    * - C1
      - no row read the peaking time, so a slower shaper passed the ENC row
@@ -187,3 +190,28 @@ is a figure that could move past its limit unseen, low is a matter of method.
        rewritten; the mismatch bench takes its tolerances from the corner only
      - read
      - done
+   * - S1
+     - the specification says the fixed-bias channel oscillated when cooled,
+       but with a fixed bias current in cgm_ref's place the phase margin at
+       tt rises when cold; only gm and the crossover move
+     - low
+     - none in the circuit; the datasheet states what the reference buys
+       (a steady gm and crossover) and not a margin it does not show
+     - curve_temp, curve_temp_fixed (stretch rows at tt)
+     - shown; gm spread 9.1 % against 27.1 %, worst PM 72.7 against 71.8 deg
+   * - S2
+     - TEST_EN has no defined level while the tester leaves it undriven, so
+       PARK and MON_EN are unknown then
+     - low
+     - none in the IP; a pull-down belongs to the pad ring
+     - logic (the reset test counts X only once the pin is driven)
+     - listed in signoff/pending
+   * - S3
+     - the model's series noise could have been referred to the loop's
+       capacitance, which sees only part of the pair's Cgs
+     - medium
+     - the model fits the series-noise capacitance Cs from the noise at 10 and
+       250 pF, apart from the loop's Cin
+     - model (cs_pf, cin_pf); tests/check_model.py recovers Cs from spectra
+       of known parameters
+     - met; Cs and Cin within 0.7 pF of each other at every corner

@@ -2,9 +2,11 @@
 
 benches/inc/xhigh_noise.inc adds the body noise that ngspice leaves out of
 res_xhigh_po (F15), one replica for each res_xhigh_po of the channel, by the
-name rep_<tag>. This check reads every res_xhigh_po in cells/*.spice and the
-replicas, and fails unless both hold the same multiset of (w, l, mult). It
-prints one line, and exits 1 on a mismatch or when either side has none."""
+name rep_<tag>, and the model's block benches (benches/model/) read each one's
+R from a replica too. This check reads every res_xhigh_po in cells/*.spice and
+each set of replicas, and fails unless both hold the same multiset of (w, l,
+mult). It prints one line a set, and exits 1 on a mismatch or when either side
+has none."""
 import collections
 import pathlib
 import re
@@ -26,9 +28,11 @@ def sizes(paths):
 
 
 cells = sizes(sorted((ROOT / "cells").glob("*.spice")))
-replicas = sizes([ROOT / "benches/inc/xhigh_noise.inc"])
-if not cells or not replicas:
-    sys.exit("replica check: no res_xhigh_po found in the cells or in the replicas")
-if cells != replicas:
-    sys.exit(f"replica check: FAILED, cells have {dict(cells)}, the noise bench's replicas {dict(replicas)}")
-print(f"replica check: the noise bench's {sum(replicas.values())} res_xhigh_po replicas match the cells")
+for label, paths in (("the noise bench's", [ROOT / "benches/inc/xhigh_noise.inc"]),
+                     ("the model's block benches'", sorted((ROOT / "benches/model").glob("*.sp")))):
+    replicas = sizes(paths)
+    if not cells or not replicas:
+        sys.exit(f"replica check: no res_xhigh_po found in the cells or in {label} replicas")
+    if cells != replicas:
+        sys.exit(f"replica check: FAILED, cells have {dict(cells)}, {label} replicas {dict(replicas)}")
+    print(f"replica check: {label} {sum(replicas.values())} res_xhigh_po replicas match the cells")

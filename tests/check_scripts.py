@@ -3,9 +3,11 @@
 noise_shares.py sorts a small netlist's noise generators into their shares,
 and must fail on a missing file or on generators that do not add up to the
 total. merge_fingers.py merges parallel fingers, written in either order, and
-must fail on a netlist with nothing to merge. Prints one line a case, then the
+must fail on a netlist with nothing to merge. Each datasheet plot script must
+draw a good data file and refuse a missing or a garbled one. Prints one line a case, then the
 count of cases passed and failed; exits 1 if any failed.
 """
+import math
 import os
 import pathlib
 import shutil
@@ -69,6 +71,65 @@ with tempfile.TemporaryDirectory() as folder:
     check("merge_fingers: other lines are kept", "C0 D S 1.5f" in lines and any(line.startswith("X4 D OUT") for line in lines), f"{lines}")
     nothing = run("scripts/merge_fingers.py", (str(CASES / "merge_fingers" / "no_mos.spice"), merged_path))
     check("merge_fingers: a netlist with no MOSFET fails", nothing.returncode != 0, "exited 0")
+
+# DATASHEET PLOTS
+# Each plot script draws a good data file and refuses a missing or a garbled
+# one. The good files are written here in ngspice's wrdata layout: a CR-RC
+# pulse of 66 mV at 1 us, a one-pole loop gain, and gm and crossover falling
+# 1 % every 10 C.
+def pulse_rows():
+    rows = []
+    for k in range(101):
+        t = k * 0.2e-6
+        x = max(t - 5e-6, 0.0) / 1e-6
+        rows.append([t, -66.0 * x * math.exp(1 - x), t, 30.0])
+    return rows
+
+
+def loop_rows():
+    rows = []
+    for k in range(31):
+        f = 10 ** (k * 0.25)
+        gain = 10 ** (92 / 20) / math.hypot(1, f / 1e3)
+        phase = 180 - math.degrees(math.atan(f / 1e3))
+        rows.append([f, 20 * math.log10(gain), f, phase, f, 0.62e6, f, 75.6, f, 250.0])
+    return rows
+
+
+def temp_rows():
+    rows = []
+    for temp in (-40, -20, 0, 27, 45, 65, 85):
+        scale = 1 - 0.001 * (temp - 27)
+        rows.append([temp, 10.06 * scale, temp, 0.624 * scale, temp, 75.6, temp, 7.86 * scale, temp, 80.1])
+    return rows
+
+
+def write(path, rows):
+    pathlib.Path(path).write_text("".join(" ".join(f"{v:.10e}" for v in row) + "\n" for row in rows))
+
+
+for script, rows in (("scripts/plot_pulses.py", pulse_rows()), ("scripts/plot_loop.py", loop_rows()),
+                     ("scripts/plot_gm_temperature.py", temp_rows())):
+    name = pathlib.Path(script).stem
+    with tempfile.TemporaryDirectory() as folder:
+        good, bad, png = (os.path.join(folder, n) for n in ("good.txt", "bad.txt", "plot.png"))
+        write(good, rows)
+        garbled = [list(row) for row in rows]
+        garbled[3][1] = float("nan")
+        write(bad, garbled)
+        extra = [good] if "gm_temperature" in script else []
+        drawn = run(script, [good, *extra, png])
+        check(f"{name}: a good data file is drawn",
+              drawn.returncode == 0 and os.path.exists(png) and os.path.getsize(png) > 1000,
+              f"exit {drawn.returncode}: {drawn.stderr.strip()}")
+        missing = run(script, [os.path.join(folder, "absent.txt"), *extra, png])
+        check(f"{name}: a missing data file fails", missing.returncode != 0, "exited 0")
+        broken = run(script, [bad, *extra, png])
+        check(f"{name}: a data file with a NaN fails", broken.returncode != 0, "exited 0")
+        short = [row[:-2] for row in rows]
+        write(bad, short)
+        cut = run(script, [bad, *extra, png])
+        check(f"{name}: a data file with short rows fails", cut.returncode != 0, "exited 0")
 
 passed = sum(results)
 print(f"script checks: {passed} passed, {len(results) - passed} failed")

@@ -1,0 +1,445 @@
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[+-]?[0-9]+)?)\s*$", re.IGNORECASE)
+MARK_BEGIN = "<!-- results: written by make datasheet (scripts/datasheet.py); do not edit -->"
+MARK_END = "<!-- end of results -->"
+
+# README's table: row, label, limit text, and whether a larger value is worse
+README_ROWS = [
+    ("enc", "ENC, 250 pF, 1 us (e)", "<= 3500", True),
+    ("model", "model against transistors, ENC (%)", "<= 10", True),
+    ("inl", "INL, 3-120 fC (%)", "<= 1", True),
+    ("pm", "phase margin, 10 and 250 pF (deg)", ">= 50", False),
+    ("startup", "start-up ratio, 10 us ramp", "0.95-1.05", None),
+    ("testpulse", "test-pulse prediction error (%)", "<= 3", True),
+    ("power", "supply power (mW)", "<= 4, tt", True),
+    ("mismatch", "mismatch: share of 40 samples that hold", ">= 0.95, ss", False),
+    ("gain", "gain at OUT (mV/fC)", "spread <= 20%", None),
+    ("gm_temp", "gm over -40..85 C (%), stretch", "<= 15, tt", True),
+    ("enc_typ", "ENC at tt (e), stretch", "<= 2800, tt", True),
+    ("logic_bench", "logic bench failures", "0", True),
+    ("logic_reset", "X or Z outputs after reset", "0", True),
+    ("flow_violations", "routed test_ctrl violations", "0", True),
+    ("flow_slack_slow", "slack, slow Liberty, 5% derate (ns)", ">= 0", False),
+    ("flow_slack_fast", "slack, fast Liberty, 5% derate (ns)", ">= 0", False),
+    ("model_gain", "model against transistors, gain (%)", "-5 to 5", None),
+    ("peaking_tt", "C1 peaking time (ns)", "950-1050, tt", None),
+    ("peaking_scaled", "C1 peaking over 1 us scaled by Rf Cf", "<= 1.05", True),
+    ("rf_tempco", "C2 Rf against the kit's tempco (%)", "<= 1", True),
+    ("pm_open", "F7 phase margin, IN open (deg)", ">= 50", False),
+    ("crossover_open", "F8 crossover, IN open (MHz), stretch", "<= 25", True),
+    ("rise_250p", "F8 OUT_PA rise, 250 pF (ns)", "<= 450", True),
+    ("pz_undershoot", "F14 PZ undershoot (%)", "<= 1", True),
+    ("mode_change", "F10 mode change / 1 fC response", "<= 1", True),
+    ("out_baseline_low", "F12 lowest OUT baseline (V)", ">= 0.45", False),
+    ("out_sh_headroom", "F12 VDD - highest OUT_SH (V)", ">= 0.15", False),
+    ("headroom", "F3/F4 least saturation margin (V)", ">= 0.05", False),
+    ("startup_leak", "F13 start-up leak (nA)", "<= 50", True),
+    ("startup_1ms", "start-up ratio, 1 ms ramp", "0.95-1.05", None),
+    ("rf_noise_added", "F15 Rf 4kT/R share (e)", ">= 300", None),
+    ("vref_noise", "F5 bias and filter share (e)", "<= 300", True),
+    ("pair_noise", "F6 input-pair share (e)", "", None),
+    ("vf_leak", "R1 VF shift for 1 pA (mV)", "<= 10", True),
+    ("vref_sh_leak", "R2 VREF_SH shift for 1 pA (mV)", "<= 10", True),
+    ("powerup_settle", "R3 OUT 10 ms after power-up (mV)", "<= 1", True),
+    ("shaper_pm", "R6 shaper op-amp phase margin (deg)", ">= 50", False),
+    ("bias_start", "R7 bias outputs 50 us after the ramp (%)", "<= 2", True),
+]
+WORSE = {row: worse for row, _, _, worse in README_ROWS}
+
+
+class RunError(Exception):
+    pass
+
+
+# READING THE RUN
+
+def read_values(path):
+    """values.csv as {(row, corner): value}, the worst where a row has several at one corner."""
+    if not os.path.isfile(path):
+        raise RunError(f"missing {path}: run make test first")
+    values = {}
+    with open(path) as handle:
+        for line in csv.DictReader(handle):
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                continue
+            corner = re.split(r"[ ,]", line["where"])[0]
+            row = "gain" if line["row"].startswith("gain_") else line["row"]
+            key = (row, corner)
+            worse = WORSE.get(row)
+            if key not in values or (worse is True and value > values[key]) \
+                    or (worse is False and value < values[key]):
+                values[key] = value
+    if not values:
+        raise RunError(f"{path} holds no figure")
+    return values
+
+
+def printed(path):
+    """Figures a bench printed as "name = number" in its log."""
+    if not os.path.isfile(path):
+        raise RunError(f"missing {path}")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match:
+                figures[match[1].lower()] = float(match[2])
+    return figures
+
+
+def bench_figure(run, bench, corner, name, log="run.log"):
+    figures = printed(os.path.join(run, "spec", bench, corner, log))
+    if name not in figures:
+        raise RunError(f"{bench} at {corner} printed no {name}")
+    return figures[name]
+
+
+def model_records(run):
+    records = {}
+    for corner in CORNERS:
+        path = os.path.join(run, "spec", "model", corner, "model.json")
+        if not os.path.isfile(path):
+            raise RunError(f"missing {path}")
+        with open(path) as handle:
+            records[corner] = json.load(handle)
+    return records
+
+
+def run_name(run):
+    stamp = os.path.getmtime(os.path.join(run, "spec", "values.csv"))
+    day = subprocess.run(["date", "-u", "-d", f"@{int(stamp)}", "+%Y-%m-%d"],
+                         capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                            text=True).stdout.strip() or "an unversioned tree"
+    return f"`make test` on {day} at {commit}"
+
+
+# FORMATTING
+
+def number(value):
+    if value is None:
+        return ""
+    if value == 0:
+        return "0"
+    magnitude = abs(value)
+    if magnitude >= 100:
+        return f"{value:.0f}"
+    if magnitude >= 10:
+        return f"{value:.1f}"
+    if magnitude >= 0.01:
+        return f"{value:.3g}"
+    return f"{value:.2g}"
+
+
+def spread(values, row):
+    found = [values[(row, c)] for c in CORNERS if (row, c) in values]
+    if not found:
+        raise RunError(f"no figure of row {row} in the run")
+    return min(found), values.get((row, "tt")), max(found)
+
+
+def results_table(values):
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " |",
+             "|---|---|" + "---|" * len(CORNERS)]
+    for row, label, limit, _ in README_ROWS:
+        if row.startswith("logic") or row.startswith("flow"):
+            cells = [number(values.get((row, "tt"))), "", "", "", ""]
+        else:
+            cells = [number(values.get((row, c))) for c in CORNERS]
+        if any(cells):
+            lines.append(f"| {label} | {limit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+# THE DATASHEET
+
+def characteristics(run, values, models):
+    rows = []
+
+    def add(parameter, condition, low, typical, high, unit, source):
+        rows.append(f"| {parameter} | {condition} | {number(low)} | {number(typical)} | {number(high)} "
+                    f"| {unit} | {source} |")
+
+    low, typ, high = spread(values, "enc")
+    add("ENC", "250 pF, 1 us peaking", low, typ, high, "e rms", "ext. core")
+    enc_model = [models[c]["enc_model_e"] for c in CORNERS]
+    add("ENC, model", "250 pF, block benches at the same corner", min(enc_model),
+        models["tt"]["enc_model_e"], max(enc_model), "e rms", "model")
+    errors = [abs(models[c]["enc_model_e"] / models[c]["enc_transistors_e"] - 1) * 100 for c in CORNERS]
+    add("model against transistors, ENC", "every corner", None, errors[0], max(errors), "%", "model")
+    low, typ, high = spread(values, "gain")
+    add("charge gain at OUT", "30 fC into 250 pF", low, typ, high, "mV/fC", "ext. core")
+    peaks = [bench_figure(run, "gain", c, "tpeak_ns") for c in CORNERS]
+    add("peaking time", "30 fC into 250 pF", min(peaks), peaks[0], max(peaks), "ns", "ext. core")
+    low, typ, high = spread(values, "rise_250p")
+    add("OUT_PA rise, 10 to 90 %", "250 pF", low, typ, high, "ns", "ext. core")
+    low, typ, high = spread(values, "inl")
+    add("integral nonlinearity", "3 to 120 fC, of the 120 fC response", None, typ, high, "%", "ext. core")
+    out_120 = bench_figure(run, "curve_pulses", "tt", "out_120fc_mv")
+    add("response to 120 fC", "250 pF", None, out_120, None, "mV", "ext. core")
+    low, typ, high = spread(values, "out_baseline_low")
+    add("OUT baseline", "-10 to +10 nA at IN", low, typ, high, "V", "ext. core")
+    low, typ, high = spread(values, "pm")
+    add("phase margin", "10 and 250 pF at IN", low, typ, high, "deg", "ext. core")
+    low, typ, high = spread(values, "pm_open")
+    add("phase margin", "IN open (1 pF)", low, typ, None, "deg", "ext. core")
+    low, typ, high = spread(values, "testpulse")
+    add("test-pulse prediction error", "3 to 120 fC, one calibration at 30 fC", None, typ, high, "%", "ext. core")
+    add("supply power", "idle, tt", None, values[("power", "tt")], None, "mW", "ext. core")
+    add("input gm over -40 to 85 C", "tt, constant-gm reference", None, values[("gm_temp", "tt")], None,
+        "%", "ext. core")
+    add("input gm over -40 to 85 C", "tt, fixed bias current (bench)", None,
+        bench_figure(run, "curve_temp_fixed", "tt", "gm_spread_pct"), None, "%", "ext. core")
+    add("crossover over -40 to 85 C", "250 pF, constant-gm reference", None,
+        bench_figure(run, "curve_temp", "tt", "fc250_spread_pct"), None, "%", "ext. core")
+    add("crossover over -40 to 85 C", "250 pF, fixed bias current (bench)", None,
+        bench_figure(run, "curve_temp_fixed", "tt", "fc250_spread_pct"), None, "%", "ext. core")
+    holds = [values[("mismatch", c)] for c in ("ss_cold", "ss_hot")]
+    add("mismatch yield", "40 samples, ss, 1.62 V, -40 and 85 C", min(holds), None, max(holds),
+        "share", "ext. core")
+    low, typ, high = spread(values, "startup")
+    add("reference start-up, IREF ratio", "10 us supply ramp", low, typ, high, "", "ext. core")
+    low, typ, high = spread(values, "powerup_settle")
+    add("OUT 10 ms after power-up", "10 us supply ramp", None, typ, high, "mV", "ext. core")
+    add("test logic bench failures", "every input sequence", None, values[("logic_bench", "tt")], None,
+        "", "RTL")
+    add("routed test logic slack", "slow and fast Liberty, 5 % derate",
+        min(values[("flow_slack_slow", "tt")], values[("flow_slack_fast", "tt")]), None, None, "ns", "routed")
+    return "\n".join(rows)
+
+
+def model_table(models):
+    lines = ["| corner | ENC model (e) | ENC transistors (e) | white (nV/rtHz) | 1/f at 1 kHz (nV/rtHz) "
+             "| Cs (pF) | Cf (pF) | Rf (MOhm) | GBW (MHz) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        record = models[corner]
+        preamp, noise = record["channel"]["preamp"], record["channel"]["noise"]
+        lines.append(f"| {corner} | {record['enc_model_e']:.0f} | {record['enc_transistors_e']:.0f} "
+                     f"| {1e9 * math.sqrt(noise['ew2']):.2f} | {1e9 * math.sqrt(noise['af'] / 1e3):.1f} "
+                     f"| {1e12 * preamp['cs']:.1f} | {1e12 * preamp['cf']:.3f} | {1e-6 * preamp['rf']:.2f} "
+                     f"| {1e-6 * preamp['a0'] * preamp['f1']:.0f} |")
+    return "\n".join(lines)
+
+
+def pending_rows():
+    rows = []
+    with open("signoff/pending") as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                key, _, reason = line.strip().partition("  ")
+                rows.append(f"- `{key}`: {reason.strip()}")
+    return "\n".join(rows) if rows else "- none"
+
+
+def margin_sentence(run):
+    constant = bench_figure(run, "curve_temp", "tt", "pm_min_deg")
+    fixed = bench_figure(run, "curve_temp_fixed", "tt", "pm_min_deg")
+    if fixed >= constant - 2:
+        return (f"The worst phase margin over temperature is {constant:.1f} deg with the reference and "
+                f"{fixed:.1f} deg with the fixed current, so what the reference buys at tt is a steady "
+                f"crossover and rise time rather than margin.")
+    return (f"The worst phase margin over temperature is {constant:.1f} deg with the reference and "
+            f"{fixed:.1f} deg with the fixed current.")
+
+
+def core_sentence(run):
+    path = os.path.join(os.path.dirname(run), "preamp_core", "report.json")
+    if not os.path.isfile(path):
+        raise RunError(f"missing {path}: the drawn core's sign-off run")
+    with open(path) as handle:
+        report = json.load(handle)
+    checks = report["checks"]
+    states = ", ".join(f"{name} {checks[name]['status']}" for name in ("drc", "lvs", "pex", "spec"))
+    return (f"In the same make test, the sign-off run of signoff/preamp_core.toml ended "
+            f"SIGNOFF {report['verdict']} ({states}).")
+
+
+def datasheet(run, values, models, name):
+    tt = models["tt"]
+    return f"""# parcel-csa datasheet
+
+<!-- written by make datasheet (scripts/datasheet.py) from the run's values; do not edit -->
+
+parcel-csa is a charge-sensitive readout channel for one wire of a wire-plane
+detector, in SKY130 (sky130A) on one supply of 1.62 to 1.98 V. It takes 3 to
+120 fC of electrons from a detector of up to 250 pF and gives a pulse of
+about 1 us peaking into 10 pF, which falls for signal. A constant-gm reference
+biases the input pair, so the input transconductance and the loop's crossover
+follow temperature far less than with a fixed bias current. A production
+tester drives a test mode through two pins.
+
+Every figure below comes from {name}, the sign-off run of
+signoff/parcel.toml, unless it says otherwise. "ext. core" marks the channel
+simulated with the preamplifier core from its extracted layout and the other
+blocks from their schematics (the sign-off tool labels such runs "schematic"),
+"model" the Python noise model fitted at each corner, "RTL" the Icarus bench
+of rtl/test_ctrl.sv and "routed" the OpenROAD flow's routed netlist. Minimum
+and maximum are over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and
+85 C with high R and C; ff 1.98 V at -40 and 85 C with low R and C), and
+typical is tt.
+
+## Block diagram
+
+```
+ TEST_EN ─► test_ctrl ─PARK, MON_EN─┐
+ TEST_IN ──────────┬─[nFET pull-down to VSS while PARK]
+                 Cinj 100 fF
+                   │
+ IN ─(Cdet)────────┴─► preamp_core ─OUT_PA──► shaper ─OUT_SH─► buffer ─► OUT (10 pF)
+            Cf 0.5p ∥ Rf 2M, IN to OUT_PA     PZ + CR-RC        nFET follower
+                  VF, VBPF ▲
+                 input_filter ◄─ POR
+                           ▲
+ cgm_ref ─IREF─► bias_dist ─VBP VBPC VBN VBNC VREF_PA VREF_SH POR─► all blocks; IMON ◄ 1:100
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+| IN | input | detector wire; electrons are signal |
+| OUT | output | shaped pulse into 10 pF, falls for signal |
+| TEST_EN | input | 1 selects test mode: TEST_IN drives Cinj, the bias monitor is steered to IMON |
+| TEST_IN | input | tester step into the 100 fF injection capacitor; held at VSS while TEST_EN is 0 |
+| IMON | output | 1/100 of the preamplifier's tail current, into a tester held at 0.9 V |
+
+## Operating conditions
+
+| parameter | minimum | maximum | unit |
+|---|---|---|---|
+| supply | 1.62 | 1.98 | V |
+| temperature | -40 | 85 | C |
+| detector capacitance | 10 | 250 | pF |
+| input charge | 3 | 120 | fC |
+| load on OUT | | 10 | pF |
+
+## Electrical characteristics
+
+| parameter | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+{characteristics(run, values, models)}
+
+![OUT for 3, 30 and 120 fC](pulses.png)
+
+OUT for 3, 30 and 120 fC into 250 pF at tt (curve_pulses bench, ext. core).
+
+## Noise
+
+The ENC is taken from .noise of the whole channel at OUT, integrated from 1 Hz
+to 100 MHz, over the response per electron of the same deck; res_xhigh_po's
+body noise, which ngspice leaves out, is added as 4kT/R. The model takes its
+parameters from block benches at each corner (the preamplifier's
+transimpedance and input noise at 10 and 250 pF, the shaper's transfer and
+noise, Rf and the shaper's resistors from replicas with the kit's tempco),
+and integrates its densities through its own transfer function. At tt it
+gives {tt['enc_model_e']:.0f} e against the transistors' {tt['enc_transistors_e']:.0f} e.
+
+{model_table(models)}
+
+![ENC against peaking time and detector capacitance](enc_sweep.png)
+
+ENC from the model at tt and at the worst corner, with the transistors' 250 pF
+points (doc/enc_sweep.csv, written by the same run of model/sweep.py). The
+peaking sweep scales the shaper's two poles together, so the preamplifier's
+rise and the output poles stay as built.
+
+## Loop and temperature
+
+![loop gain at 10 and 250 pF](loop_gain.png)
+
+Loop gain of the preamplifier, broken between OUT_PA and FB (Middlebrook), at
+tt with 10 and 250 pF at IN (curve_loop bench).
+
+![gm and crossover against temperature](gm_temperature.png)
+
+Input gm and loop crossover at 250 pF against temperature at tt, for the
+channel and for the same channel fed from a fixed bias current equal to the
+reference's at 27 C, which the bench puts in place of cgm_ref (curve_temp and
+curve_temp_fixed benches). The constant-gm reference holds gm within
+{values[('gm_temp', 'tt')]:.1f} % from -40 to 85 C, where the fixed current lets it move by
+{bench_figure(run, 'curve_temp_fixed', 'tt', 'gm_spread_pct'):.1f} %. {margin_sentence(run)}
+
+## Test mode and calibration
+
+With TEST_EN low, PARK holds TEST_IN's end of Cinj at VSS and the monitor's
+current is steered to VSS. With TEST_EN high, the tester holds TEST_IN at 0 V,
+ramps it to its 1.2 V idle over at least 20 us, waits at least 30 us, steps it
+down by Q/100 fF (30 mV to 1.2 V) with a 10 ns edge through 50 ohm, and ramps
+it back. The fixture puts 10 pF on IN in place of the detector. One
+calibration at 30 fC gives k, the detector response over the test response;
+k times the test response then predicts the detector response from 3 to
+120 fC within {spread(values, 'testpulse')[2]:.2f} % at every corner. IMON carries 1/100 of
+the preamplifier's tail current while TEST_EN is high.
+
+## Power-up
+
+The reference starts on a 10 us supply ramp at every corner (start-up ratio
+{spread(values, 'startup')[0]:.3f} to {spread(values, 'startup')[2]:.3f}). A power-on timer in bias_dist
+bypasses the VF and VREF_SH filters for the first milliseconds, and OUT is
+within {spread(values, 'powerup_settle')[2]:.2f} mV of its operating point 10 ms after the ramp.
+
+## Drawn core
+
+![the drawn core](preamp_core_layout.png)
+
+The preamplifier core with its feedback and injection network, drawn by
+layout/preamp_core.py: common-centroid input pair with dummies and guard
+rings. {core_sentence(run)}
+
+## Known limits
+
+These items stand in signoff/pending.
+
+{pending_rows()}
+"""
+
+
+def main(run, sheet_path, readme_path):
+    try:
+        values = read_values(os.path.join(run, "spec", "values.csv"))
+        models = model_records(run)
+        name = run_name(run)
+        sheet = datasheet(run, values, models, name)
+        table = results_table(values)
+    except (RunError, KeyError, json.JSONDecodeError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    with open(sheet_path, "w") as handle:
+        handle.write(sheet)
+    with open(readme_path) as handle:
+        readme = handle.read()
+    if MARK_BEGIN not in readme or MARK_END not in readme:
+        print(f"datasheet: {readme_path} has no results markers", file=sys.stderr)
+        return 1
+    before, rest = readme.split(MARK_BEGIN, 1)
+    _, after = rest.split(MARK_END, 1)
+    gain = [values[("gain", c)] for c in CORNERS]
+    spread_pct = 100 * max(abs(g / gain[0] - 1) for g in gain[1:])
+    block = (f"{MARK_BEGIN}\nFrom {name}: the sign-off run of signoff/parcel.toml, with the\n"
+             f"preamplifier core simulated from its extraction. Gain spread over the corners:\n"
+             f"{spread_pct:.1f} % (limit 20 %).\n\n{table}\n{MARK_END}")
+    with open(readme_path, "w") as handle:
+        handle.write(before + block + after)
+    print(f"datasheet: {sheet_path} and the table in {readme_path}, from {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        print("usage: datasheet.py RUN_FOLDER DATASHEET.md README.md", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(*sys.argv[1:]))

@@ -232,3 +232,74 @@ with dummies at each row end.
   stepping) also worked, and is not used.
 - **`$d[vds]` in a control loop is read as an index of the variable $d**: the
   headroom bench lists its devices one line each.
+
+## Noise model
+
+The model (model/channel.py) carries the preamplifier as Zf = Rf/(1 + s Rf Cf)
+around an amplifier A0/((1 + s/w1)(1 + s/w2)) loaded by Cdet + Cin, the shaper
+and buffer as -G0 (1 + s tz)/((1 + s t1)(1 + s t2)(1 + s t3)(1 + s t4)), and
+the noise as series white, 1/f and 1/f^2 densities at the preamplifier's
+input, a parallel density at IN besides Rf's 4kT/R, the shaper's resistors'
+4kT/R, and the shaper's and buffer's own noise. Its ENC is the integral of the
+output density over the peak of its own pulse response. The bench
+(model/bench.py) fits it at each corner to the block benches in
+benches/model/ and runs benches/noise.sp for the transistors' ENC.
+
+- **The first transimpedance fit diverged** (rms error 1.5 in nepers). Cause:
+  the bench's iin draws current out of IN, so the measured transimpedance is
+  +Rf at DC where the model's is -Rf. Fix: the bench negates it before the fit.
+- **One capacitance could not fit the noise at two detector capacitances**
+  (rms 24 %). Cause: at low frequency the measured input noise at 10 pF was
+  twice the fit's. The filtered reference on VF is a series source whose
+  density falls as 1/f^2, so it looks like a white parallel current that grows
+  with the capacitance at IN. Fix: a series 1/f^2 term. The fit is now within
+  2 % at 250 pF from 1 kHz to 3 MHz (rms 5 to 8 % over both capacitances).
+- **Cgs was expected in the series-noise capacitance and not in the loop's.**
+  The loop sees about half the pair's Cgs, because the tail node moves by half
+  the input. The pair's own noise sees all of it, because its tail holds
+  still. So the model carries two capacitances, Cin for the loop and Cs for
+  the series noise, and fits Cs from the noise at 10 and 250 pF. They came out
+  equal within 0.7 pF at every corner (8.35 and 8.49 pF at tt), so the pair's
+  Cgs is small near weak inversion.
+- **The shaper's transfer fit missed by 16 % rms** over 100 Hz to 30 MHz.
+  Cause: the shaper op-amp's own closed-loop pole was missing, and above
+  10 MHz the measured transfer falls only 20 dB a decade (feedthrough). Fix: a
+  fourth pole and a band to 5 MHz, which holds all but a negligible share of
+  the output noise (rms 0.4 to 1.3 %). The zero tz and the pole t2 form a
+  doublet and trade against each other in the fit (tz 1.28 us and t2 1.36 us
+  at tt against 1.0 and 1.1 us drawn). Only the transfer matters, and it fits.
+- **The pulse response lost 5 % of its charge.** Cause: scipy's lsim
+  interpolates the input linearly between samples, which shaves the 10 ns
+  rectangle. Fix: zero-order hold (interp=False). The closed forms of an ideal
+  CR-RC (tests/check_model.py) then agree within 0.2 %.
+- **make enc-sweep took 32 minutes of CPU time** on 8 cores for 40 s of work.
+  Cause: BLAS threads on matrices of seven states. Fix: one thread a process.
+- **The planted fault with VF's capacitor at 4 of its 40 units broke the fit**
+  (rms 37 %). At 10 pF, VF is no longer an AC ground for the pair's tail, and
+  the model's structure no longer holds. At 20 units (50 pF) the model still
+  tracks the transistors (2910 against 2906 e at tt), and its 1/f^2 term moves
+  from 20 to 59 nV/rtHz at 1 kHz, so the planted fault uses 20 units. The
+  vref_noise row catches it (348 to 361 e against 300 at tt and ff_hot).
+
+## Test logic and flow
+
+- **The logic bench's assignment of a whole array** compiled in Icarus 13 but
+  not in Debian's Icarus 12 ("sorry, not yet supported"). Fix: a function
+  gives the toggle intervals, and the bench runs under both.
+- **The SPICE writer misread four cells' pin orders**, because their headers
+  in the kit's sky130_fd_sc_hd.spice carry on onto a "+" line. Fix: it joins
+  continuation lines before it reads a header.
+- The flow buffers TEST_EN and PARK with clkdlybuf4s15_1 cells of its own
+  choosing. They meet timing and were left.
+
+## Datasheet curves
+
+- **The temperature sweep wrote shifted data.** ngspice's `compose ... values`
+  read "-40 -20" as one expression (-60), so the temperature column lost a
+  row. Fix: the results go by index into vectors of the const plot, which
+  outlive each analysis.
+- **The fixed-bias comparison does not show the oscillation of the old
+  channel at tt.** With a fixed current, gm rises 27 % when cold and the
+  crossover with it, but the phase margin rises too (80.0 deg at 250 pF at
+  -40 C). What the constant-gm reference buys at tt is a steady gm and
+  crossover (9.1 % and 7.3 % against 27.1 % and 24.3 %), not margin.
