@@ -94,11 +94,15 @@ model-check: $(DEPS)
 
 own-checks: probe-check replica-check wiring-check script-check model-check
 
-# both configurations run even when the first fails; each log ends on its verdict
-test: $(DEPS) own-checks $(MERGED) $(ROUTED)
-	@$(SIGNOFF) run $(CORE) > build/signoff-core.log 2>&1; core=$$?; cat build/signoff-core.log; \
+# The flow builds the routed netlist that the channel's [[rebuilt]] entry
+# compares with cells/, beside the core's run. Both configurations run even
+# when the first fails; each log ends on its verdict.
+test: $(DEPS) own-checks $(MERGED)
+	@bash flow/run.sh > build/flow.log 2>&1 & flow=$$!; \
+	$(SIGNOFF) run $(CORE) > build/signoff-core.log 2>&1; core=$$?; cat build/signoff-core.log; \
+	wait $$flow; routed=$$?; cat build/flow.log; \
 	$(SIGNOFF) run $(CONFIG) > build/signoff-parcel.log 2>&1; parcel=$$?; cat build/signoff-parcel.log; \
-	test $$core -eq 0 && test $$parcel -eq 0
+	test $$core -eq 0 && test $$routed -eq 0 && test $$parcel -eq 0
 
 clean:
 	rm -rf build
@@ -121,10 +125,8 @@ enc-sweep: $(MODEL)/tt/model.json
 logic:
 	@bash rtl/run_bench.sh
 
-# the stock OpenROAD flow on sky130hd with its report; make flow also copies
-# the routed netlist into cells/ for the channel's benches
-$(ROUTED): rtl/test_ctrl.sv flow/config.mk flow/test_ctrl.sdc flow/run.sh flow/report.tcl flow/spice.tcl
-	bash flow/run.sh
+# the stock OpenROAD flow on sky130hd with its report, then the routed
+# netlist into cells/ for the channel's benches
 flow:
 	bash flow/run.sh
 	cp $(ROUTED) cells/test_ctrl.spice

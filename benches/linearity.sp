@@ -10,7 +10,9 @@ cdet IN VSS 250p
 .control
 set chan = xch.xo
 .include inc/tempco.ctl
-tran 10n 137u
+* 50 ns steps, as in the testpulse bench: at ff_hot the INL moved from 0.0215
+* to 0.0192 % against 10 ns (row 1 %)
+tran 50n 137u
 .include inc/train_charges.ctl
 let tfirst = 5e-6
 let tstep = 15e-6

@@ -18,7 +18,9 @@ set chan = xd.xo
 .include inc/tempco.ctl
 set chan = xt.xo
 .include inc/tempco.ctl
-tran 10n 545u
+* 50 ns steps: five times fewer than 10 ns, and the error at tt moved only
+* from 0.040 to 0.063 % (row 3 %)
+tran 50n 545u
 .include inc/train_charges.ctl
 let tfirst = 5e-6
 let tstep = 15e-6

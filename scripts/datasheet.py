@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[+-]?[0-9]+)?)\s*$", re.IGNORECASE)
@@ -121,7 +122,7 @@ def run_name(run):
                          capture_output=True, text=True).stdout.strip()
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
                             text=True).stdout.strip() or "an unversioned tree"
-    return f"`make test` on {day} at {commit}"
+    return f"the sign-off run of {day} at commit {commit}"
 
 
 # FORMATTING
@@ -245,12 +246,11 @@ def pending_rows():
 def margin_sentence(run):
     constant = bench_figure(run, "curve_temp", "tt", "pm_min_deg")
     fixed = bench_figure(run, "curve_temp_fixed", "tt", "pm_min_deg")
+    text = (f"The worst phase margin over temperature is {constant:.1f} deg with the reference and "
+            f"{fixed:.1f} deg with the fixed current")
     if fixed >= constant - 2:
-        return (f"The worst phase margin over temperature is {constant:.1f} deg with the reference and "
-                f"{fixed:.1f} deg with the fixed current, so what the reference buys at tt is a steady "
-                f"crossover and rise time rather than margin.")
-    return (f"The worst phase margin over temperature is {constant:.1f} deg with the reference and "
-            f"{fixed:.1f} deg with the fixed current.")
+        text += ", so what the reference buys at tt is a steady crossover and rise time rather than margin"
+    return textwrap.fill(text + ".", 78)
 
 
 def core_sentence(run):
@@ -261,7 +261,9 @@ def core_sentence(run):
         report = json.load(handle)
     checks = report["checks"]
     states = ", ".join(f"{name} {checks[name]['status']}" for name in ("drc", "lvs", "pex", "spec"))
-    return (f"In the same make test, the sign-off run of signoff/preamp_core.toml ended "
+    day = subprocess.run(["date", "-u", "-d", f"@{int(os.path.getmtime(path))}", "+%Y-%m-%d"],
+                         capture_output=True, text=True).stdout.strip()
+    return (f"The sign-off run of signoff/preamp_core.toml of {day} ended "
             f"SIGNOFF {report['verdict']} ({states}).")
 
 
@@ -279,8 +281,8 @@ biases the input pair, so the input transconductance and the loop's crossover
 follow temperature far less than with a fixed bias current. A production
 tester drives a test mode through two pins.
 
-Every figure below comes from {name}, the sign-off run of
-signoff/parcel.toml, unless it says otherwise. "ext. core" marks the channel
+Every figure below comes from {name} (signoff/parcel.toml, in
+{run}), unless it says otherwise. "ext. core" marks the channel
 simulated with the preamplifier core from its extracted layout and the other
 blocks from their schematics (the sign-off tool labels such runs "schematic"),
 "model" the Python noise model fitted at each corner, "RTL" the Icarus bench
@@ -370,7 +372,8 @@ channel and for the same channel fed from a fixed bias current equal to the
 reference's at 27 C, which the bench puts in place of cgm_ref (curve_temp and
 curve_temp_fixed benches). The constant-gm reference holds gm within
 {values[('gm_temp', 'tt')]:.1f} % from -40 to 85 C, where the fixed current lets it move by
-{bench_figure(run, 'curve_temp_fixed', 'tt', 'gm_spread_pct'):.1f} %. {margin_sentence(run)}
+{bench_figure(run, 'curve_temp_fixed', 'tt', 'gm_spread_pct'):.1f} %.
+{margin_sentence(run)}
 
 ## Test mode and calibration
 
@@ -429,9 +432,9 @@ def main(run, sheet_path, readme_path):
     _, after = rest.split(MARK_END, 1)
     gain = [values[("gain", c)] for c in CORNERS]
     spread_pct = 100 * max(abs(g / gain[0] - 1) for g in gain[1:])
-    block = (f"{MARK_BEGIN}\nFrom {name}: the sign-off run of signoff/parcel.toml, with the\n"
-             f"preamplifier core simulated from its extraction. Gain spread over the corners:\n"
-             f"{spread_pct:.1f} % (limit 20 %).\n\n{table}\n{MARK_END}")
+    block = (f"{MARK_BEGIN}\nFrom {name} (signoff/parcel.toml), with the preamplifier core\n"
+             f"simulated from its extraction. Gain spread over the corners: {spread_pct:.1f} %\n"
+             f"(limit 20 %).\n\n{table}\n{MARK_END}")
     with open(readme_path, "w") as handle:
         handle.write(before + block + after)
     print(f"datasheet: {sheet_path} and the table in {readme_path}, from {name}")

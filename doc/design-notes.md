@@ -303,3 +303,13 @@ benches/model/ and runs benches/noise.sp for the transistors' ENC.
   crossover with it, but the phase margin rises too (80.0 deg at 250 pF at
   -40 C). What the constant-gm reference buys at tt is a steady gm and
   crossover (9.1 % and 7.3 % against 27.1 % and 24.3 %), not margin.
+
+## Sign-off run time
+
+- **CI grew to about 28 minutes** once the model, the flow and the curves
+  joined it. Cause: the testpulse bench took 6 minutes a corner, because
+  ngspice holds the maximum step to tstep (10 ns) over 545 us of two channels.
+  Fix: 50 ns steps in the testpulse and linearity benches, three times faster.
+  The figures moved by little against their rows: the test-pulse error at tt
+  from 0.040 to 0.063 % (row 3 %), and the INL at ff_hot from 0.0215 to
+  0.0192 % (row 1 %), each from `signoff sim` at both step sizes.
