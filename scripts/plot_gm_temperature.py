@@ -5,26 +5,18 @@ mS, crossover in MHz and phase margin in degrees at 250 pF, then at 10 pF,
 against temperature), into a small PNG of two panels.
 Usage: plot_gm_temperature.py CONSTANT_GM.txt FIXED.txt OUT.png"""
 import sys
-import warnings
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+import wrdata
+
 
 def load(path):
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore")
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            sys.exit(f"plot_gm_temperature: {path}: {str(error).splitlines()[0]}")
-    if data.shape[0] < 2 or data.shape[1] != 10 or not np.isfinite(data).all():
-        sys.exit(f"plot_gm_temperature: {path}: expected rows of 10 numbers (temperature and gm, "
-                 "crossover and phase margin at 250 pF, crossover and phase margin at 10 pF)")
-    if any(not np.array_equal(data[:, 0], data[:, k]) for k in (2, 4, 6, 8)):
-        sys.exit(f"plot_gm_temperature: {path}: temperature columns differ")
+    data = wrdata.load(path, 5, "plot_gm_temperature", "temperature and gm, crossover and phase margin "
+                       "at 250 pF, crossover and phase margin at 10 pF")
     if np.any(data[:, 1:10:2][:, [0, 1, 3]] <= 0):
         sys.exit(f"plot_gm_temperature: {path}: gm and crossover must be positive")
     return data
@@ -64,7 +56,7 @@ for axis in (gm_axis, crossover_axis):
     axis.set_xlabel("temperature (C)")
     axis.grid(alpha=0.3, which="both")
 gm_axis.legend(fontsize=8, loc="upper right")
-fig.suptitle("parcel-csa, input gm at 250 pF and loop crossover at 250 and 10 pF; tt, 1.8 V (make curves)",
+fig.suptitle("parcel-csa, input gm at 250 pF and loop crossover at 250 and 10 pF; tt, 1.8 V",
              fontsize=9)
 fig.tight_layout()
 fig.savefig(sys.argv[-1], dpi=100)

@@ -4,26 +4,19 @@ in dB, the phase of T plus 180 deg, and the crossover, phase margin and cdet),
 with each crossover and phase margin marked, into a small PNG.
 Usage: plot_loop.py LOOP.txt [LOOP.txt ...] OUT.png"""
 import sys
-import warnings
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+import wrdata
+
 
 def load(path):
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore")
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            sys.exit(f"plot_loop: {path}: {str(error).splitlines()[0]}")
-    if data.shape[0] < 2 or data.shape[1] != 10 or not np.isfinite(data).all():
-        sys.exit(f"plot_loop: {path}: expected rows of 10 numbers (frequency and |T| dB, phase, "
-                 "crossover, phase margin, cdet)")
-    if any(not np.array_equal(data[:, 0], data[:, k]) for k in (2, 4, 6, 8)) or np.ptp(data[:, 5:10:2], axis=0).any():
-        sys.exit(f"plot_loop: {path}: frequency columns differ or the marks are not constant")
+    data = wrdata.load(path, 5, "plot_loop", "frequency and |T| dB, phase, crossover, phase margin, cdet")
+    if np.ptp(data[:, 5:10:2], axis=0).any():
+        sys.exit(f"plot_loop: {path}: the marks are not constant")
     if np.any(data[:, 0] <= 0):
         sys.exit(f"plot_loop: {path}: frequency must be positive")
     return data
@@ -54,8 +47,8 @@ phase.set_ylabel("phase of T (deg)")
 phase.set_xlabel("frequency (Hz)")
 phase.set_ylim(-225, 15)
 phase.set_yticks([-180, -135, -90, -45, 0])
-magnitude.set_title("parcel-csa, preamplifier loop gain, probe between OUT_PA and FB; tt, 1.8 V, 27 C "
-                    "(make curves)", fontsize=9)
+magnitude.set_title("parcel-csa, preamplifier loop gain, probe between OUT_PA and FB; tt, 1.8 V, 27 C",
+                    fontsize=9)
 magnitude.legend(fontsize=8, loc="lower left")
 for axis in (magnitude, phase):
     axis.grid(alpha=0.3, which="both")

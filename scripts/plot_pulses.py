@@ -3,25 +3,19 @@
 its baseline in mV, and the charge in fC) into a small PNG.
 Usage: plot_pulses.py PULSE.txt [PULSE.txt ...] OUT.png"""
 import sys
-import warnings
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+import wrdata
+
 
 def load(path):
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore")
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            sys.exit(f"plot_pulses: {path}: {str(error).splitlines()[0]}")
-    if data.shape[0] < 2 or data.shape[1] != 4 or not np.isfinite(data).all():
-        sys.exit(f"plot_pulses: {path}: expected rows of 4 numbers (time, OUT in mV, time, charge in fC)")
-    if not np.array_equal(data[:, 0], data[:, 2]) or np.ptp(data[:, 3]) != 0:
-        sys.exit(f"plot_pulses: {path}: time columns differ or the charge is not constant")
+    data = wrdata.load(path, 2, "plot_pulses", "time, OUT in mV, time, charge in fC")
+    if np.ptp(data[:, 3]) != 0:
+        sys.exit(f"plot_pulses: {path}: the charge is not constant")
     return data
 
 
@@ -35,7 +29,7 @@ for data in pulses:
 axis.set_xlim(4, 16)
 axis.set_xlabel("time (us)")
 axis.set_ylabel("OUT - baseline (mV)")
-axis.set_title("parcel-csa, detector pulses into 250 pF at 5 us, 10 pF on OUT; tt, 1.8 V, 27 C (make curves)",
+axis.set_title("parcel-csa, detector pulses into 250 pF at 5 us, 10 pF on OUT; tt, 1.8 V, 27 C",
                fontsize=9)
 axis.grid(alpha=0.3)
 axis.legend(loc="lower right")
