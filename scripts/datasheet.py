@@ -336,7 +336,8 @@ typical is tt.
 
 ![OUT for 3, 30 and 120 fC](pulses.png)
 
-OUT for 3, 30 and 120 fC into 250 pF at tt (curve_pulses bench, ext. core).
+OUT for 3, 30 and 120 fC into 250 pF at tt (curve_pulses bench, ext. core;
+scripts/plot_pulses.py).
 
 ## Noise
 
@@ -354,7 +355,7 @@ gives {tt['enc_model_e']:.0f} e against the transistors' {tt['enc_transistors_e'
 ![ENC against peaking time and detector capacitance](enc_sweep.png)
 
 ENC from the model at tt and at the worst corner, with the transistors' 250 pF
-points (doc/enc_sweep.csv, written by the same run of model/sweep.py). The
+points (model/sweep.py, which writes the table doc/enc_sweep.csv too). The
 peaking sweep scales the shaper's two poles together, so the preamplifier's
 rise and the output poles stay as built.
 
@@ -363,14 +364,14 @@ rise and the output poles stay as built.
 ![loop gain at 10 and 250 pF](loop_gain.png)
 
 Loop gain of the preamplifier, broken between OUT_PA and FB (Middlebrook), at
-tt with 10 and 250 pF at IN (curve_loop bench).
+tt with 10 and 250 pF at IN (curve_loop bench, scripts/plot_loop.py).
 
 ![gm and crossover against temperature](gm_temperature.png)
 
 Input gm and loop crossover at 250 pF against temperature at tt, for the
 channel and for the same channel fed from a fixed bias current equal to the
 reference's at 27 C, which the bench puts in place of cgm_ref (curve_temp and
-curve_temp_fixed benches). The constant-gm reference holds gm within
+curve_temp_fixed benches, scripts/plot_gm_temperature.py). The constant-gm reference holds gm within
 {values[('gm_temp', 'tt')]:.1f} % from -40 to 85 C, where the fixed current lets it move by
 {bench_figure(run, 'curve_temp_fixed', 'tt', 'gm_spread_pct'):.1f} %.
 {margin_sentence(run)}
@@ -400,7 +401,7 @@ within {spread(values, 'powerup_settle')[2]:.2f} mV of its operating point 10 ms
 
 The preamplifier core with its feedback and injection network, drawn by
 layout/preamp_core.py: common-centroid input pair with dummies and guard
-rings. {core_sentence(run)}
+rings (picture by layout/plot_layout.py). {core_sentence(run)}
 
 ## Known limits
 

@@ -47,7 +47,7 @@ Rows marked F, C and R are the project's own, from the review table
 (doc/datasheet.md) has the electrical characteristics and the curves.
 
 <!-- results: written by make datasheet (scripts/datasheet.py); do not edit -->
-From the sign-off run of 2026-12-22 at commit 44ef542-dirty (signoff/parcel.toml), with the preamplifier core
+From the sign-off run of 2026-12-22 at commit c2d8d02-dirty (signoff/parcel.toml), with the preamplifier core
 simulated from its extraction. Gain spread over the corners: 13.6 %
 (limit 20 %).
 

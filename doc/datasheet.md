@@ -10,7 +10,7 @@ biases the input pair, so the input transconductance and the loop's crossover
 follow temperature far less than with a fixed bias current. A production
 tester drives a test mode through two pins.
 
-Every figure below comes from the sign-off run of 2026-12-22 at commit 44ef542-dirty (signoff/parcel.toml, in
+Every figure below comes from the sign-off run of 2026-12-22 at commit c2d8d02-dirty (signoff/parcel.toml, in
 build/signoff/parcel), unless it says otherwise. "ext. core" marks the channel
 simulated with the preamplifier core from its extracted layout and the other
 blocks from their schematics (the sign-off tool labels such runs "schematic"),
@@ -86,7 +86,8 @@ typical is tt.
 
 ![OUT for 3, 30 and 120 fC](pulses.png)
 
-OUT for 3, 30 and 120 fC into 250 pF at tt (curve_pulses bench, ext. core).
+OUT for 3, 30 and 120 fC into 250 pF at tt (curve_pulses bench, ext. core;
+scripts/plot_pulses.py).
 
 ## Noise
 
@@ -110,7 +111,7 @@ gives 2747 e against the transistors' 2740 e.
 ![ENC against peaking time and detector capacitance](enc_sweep.png)
 
 ENC from the model at tt and at the worst corner, with the transistors' 250 pF
-points (doc/enc_sweep.csv, written by the same run of model/sweep.py). The
+points (model/sweep.py, which writes the table doc/enc_sweep.csv too). The
 peaking sweep scales the shaper's two poles together, so the preamplifier's
 rise and the output poles stay as built.
 
@@ -119,14 +120,14 @@ rise and the output poles stay as built.
 ![loop gain at 10 and 250 pF](loop_gain.png)
 
 Loop gain of the preamplifier, broken between OUT_PA and FB (Middlebrook), at
-tt with 10 and 250 pF at IN (curve_loop bench).
+tt with 10 and 250 pF at IN (curve_loop bench, scripts/plot_loop.py).
 
 ![gm and crossover against temperature](gm_temperature.png)
 
 Input gm and loop crossover at 250 pF against temperature at tt, for the
 channel and for the same channel fed from a fixed bias current equal to the
 reference's at 27 C, which the bench puts in place of cgm_ref (curve_temp and
-curve_temp_fixed benches). The constant-gm reference holds gm within
+curve_temp_fixed benches, scripts/plot_gm_temperature.py). The constant-gm reference holds gm within
 9.1 % from -40 to 85 C, where the fixed current lets it move by
 27.1 %.
 The worst phase margin over temperature is 72.7 deg with the reference and
@@ -158,7 +159,7 @@ within 0.07 mV of its operating point 10 ms after the ramp.
 
 The preamplifier core with its feedback and injection network, drawn by
 layout/preamp_core.py: common-centroid input pair with dummies and guard
-rings. The sign-off run of signoff/preamp_core.toml of 2026-12-22 ended SIGNOFF PASS (drc pass, lvs pass, pex pass, spec pass).
+rings (picture by layout/plot_layout.py). The sign-off run of signoff/preamp_core.toml of 2026-12-22 ended SIGNOFF PASS (drc pass, lvs pass, pex pass, spec pass).
 
 ## Known limits
 

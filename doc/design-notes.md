@@ -306,10 +306,13 @@ benches/model/ and runs benches/noise.sp for the transistors' ENC.
 
 ## Sign-off run time
 
-- **CI grew to about 28 minutes** once the model, the flow and the curves
-  joined it. Cause: the testpulse bench took 6 minutes a corner, because
-  ngspice holds the maximum step to tstep (10 ns) over 545 us of two channels.
-  Fix: 50 ns steps in the testpulse and linearity benches, three times faster.
+- **The channel's sign-off run grew from about 10 to 19 minutes** once the
+  model, the flow and the curves joined it (its spec check took 1078 s in a
+  `signoff run` on 2026-12-22). Cause: the testpulse bench took 6 minutes a
+  corner, because ngspice holds the maximum step to tstep (10 ns) over 545 us
+  of two channels. Fix: 50 ns steps in the testpulse and linearity benches,
+  three times faster. The spec check then took 732 s, and the whole CI run on
+  a clean clone 18.5 minutes.
   The figures moved by little against their rows: the test-pulse error at tt
   from 0.040 to 0.063 % (row 3 %), and the INL at ff_hot from 0.0215 to
   0.0192 % (row 1 %), each from `signoff sim` at both step sizes.
