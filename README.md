@@ -47,7 +47,7 @@ Rows marked F, C and R are the project's own, from the review table
 (doc/datasheet.md) has the electrical characteristics and the curves.
 
 <!-- results: written by make datasheet (scripts/datasheet.py); do not edit -->
-From the sign-off run of 2026-12-22 at commit c2d8d02-dirty (signoff/parcel.toml), with the preamplifier core
+From the sign-off run of 2026-12-22 at commit 009be7c (signoff/parcel.toml), with the preamplifier core
 simulated from its extraction. Gain spread over the corners: 13.6 %
 (limit 20 %).
 
@@ -55,10 +55,10 @@ simulated from its extraction. Gain spread over the corners: 13.6 %
 |---|---|---|---|---|---|---|
 | ENC, 250 pF, 1 us (e) | <= 3500 | 2740 | 2210 | 3061 | 2394 | 3289 |
 | model against transistors, ENC (%) | <= 10 | 0.255 | 0.152 | 0.194 | 0.0661 | 0.533 |
-| INL, 3-120 fC (%) | <= 1 | 0.005 | 0.004 | 0.0038 | 0.0135 | 0.0215 |
+| INL, 3-120 fC (%) | <= 1 | 0.0048 | 0.0038 | 0.0037 | 0.0131 | 0.0192 |
 | phase margin, 10 and 250 pF (deg) | >= 50 | 75.6 | 79.5 | 74.3 | 76.2 | 71.1 |
 | start-up ratio, 10 us ramp | 0.95-1.05 | 1 | 1 | 1 | 1 | 1 |
-| test-pulse prediction error (%) | <= 3 | 0.0396 | 0.0304 | 0.031 | 0.0383 | 0.206 |
+| test-pulse prediction error (%) | <= 3 | 0.0632 | 0.0388 | 0.0553 | 0.0722 | 0.189 |
 | supply power (mW) | <= 4, tt | 3.86 |  |  |  |  |
 | mismatch: share of 40 samples that hold | >= 0.95, ss |  | 1 | 1 |  |  |
 | gain at OUT (mV/fC) | spread <= 20% | 2.2 | 1.98 | 1.95 | 2.5 | 2.39 |

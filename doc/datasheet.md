@@ -10,7 +10,7 @@ biases the input pair, so the input transconductance and the loop's crossover
 follow temperature far less than with a fixed bias current. A production
 tester drives a test mode through two pins.
 
-Every figure below comes from the sign-off run of 2026-12-22 at commit c2d8d02-dirty (signoff/parcel.toml, in
+Every figure below comes from the sign-off run of 2026-12-22 at commit 009be7c (signoff/parcel.toml, in
 build/signoff/parcel), unless it says otherwise. "ext. core" marks the channel
 simulated with the preamplifier core from its extracted layout and the other
 blocks from their schematics (the sign-off tool labels such runs "schematic"),
@@ -67,12 +67,12 @@ typical is tt.
 | charge gain at OUT | 30 fC into 250 pF | 1.95 | 2.2 | 2.5 | mV/fC | ext. core |
 | peaking time | 30 fC into 250 pF | 770 | 988 | 1306 | ns | ext. core |
 | OUT_PA rise, 10 to 90 % | 250 pF | 246 | 295 | 351 | ns | ext. core |
-| integral nonlinearity | 3 to 120 fC, of the 120 fC response |  | 0.005 | 0.0215 | % | ext. core |
+| integral nonlinearity | 3 to 120 fC, of the 120 fC response |  | 0.0048 | 0.0192 | % | ext. core |
 | response to 120 fC | 250 pF |  | 264 |  | mV | ext. core |
 | OUT baseline | -10 to +10 nA at IN | 0.525 | 0.589 | 0.612 | V | ext. core |
 | phase margin | 10 and 250 pF at IN | 71.1 | 75.6 | 79.5 | deg | ext. core |
 | phase margin | IN open (1 pF) | 73.4 | 76.3 |  | deg | ext. core |
-| test-pulse prediction error | 3 to 120 fC, one calibration at 30 fC |  | 0.0396 | 0.206 | % | ext. core |
+| test-pulse prediction error | 3 to 120 fC, one calibration at 30 fC |  | 0.0632 | 0.189 | % | ext. core |
 | supply power | idle, tt |  | 3.86 |  | mW | ext. core |
 | input gm over -40 to 85 C | tt, constant-gm reference |  | 9.05 |  | % | ext. core |
 | input gm over -40 to 85 C | tt, fixed bias current (bench) |  | 27.1 |  | % | ext. core |
@@ -143,7 +143,7 @@ down by Q/100 fF (30 mV to 1.2 V) with a 10 ns edge through 50 ohm, and ramps
 it back. The fixture puts 10 pF on IN in place of the detector. One
 calibration at 30 fC gives k, the detector response over the test response;
 k times the test response then predicts the detector response from 3 to
-120 fC within 0.21 % at every corner. IMON carries 1/100 of
+120 fC within 0.19 % at every corner. IMON carries 1/100 of
 the preamplifier's tail current while TEST_EN is high.
 
 ## Power-up
