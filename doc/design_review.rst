@@ -79,7 +79,7 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - high
      - Cinj's bottom plate on TEST_IN, a pull-down while parked
      - testpulse
-     - met; 0.03 to 0.21 %
+     - met; 0.04 to 0.19 %
    * - F10
      - every mode change injected full scale
      - high
