@@ -39,8 +39,4 @@ def worst(records):
     """The record with the highest transistor ENC; the first of equals."""
     if not records:
         raise BenchError("no corner to choose from")
-    best = records[0]
-    for record in records[1:]:
-        if record["enc_transistors_e"] > best["enc_transistors_e"]:
-            best = record
-    return best
+    return max(records, key=lambda record: record["enc_transistors_e"])

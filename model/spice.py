@@ -72,8 +72,8 @@ def run(deck, header, netlist, folder, params=None, expect=()):
     return log_text
 
 
-def read_values(path, names):
-    """Named values that ngspice printed ("name = number"); each must be there once."""
+def read_printed(path):
+    """Every value that ngspice printed as "name = number"; other lines are passed over."""
     if not os.path.isfile(path):
         raise BenchError(f"missing {path}")
     values = {}
@@ -84,7 +84,13 @@ def read_values(path, names):
                 try:
                     values[match[1].lower()] = float(match[2])
                 except ValueError:
-                    raise BenchError(f"{path}: unreadable value in '{line.strip()}'")
+                    continue
+    return values
+
+
+def read_values(path, names):
+    """Named values that ngspice printed ("name = number"); each must be there as a finite number."""
+    values = read_printed(path)
     for name in names:
         if name not in values or not np.isfinite(values[name]):
             raise BenchError(f"{path}: no value for {name}")

@@ -1,4 +1,5 @@
 import csv
+import datetime
 import json
 import math
 import os
@@ -7,8 +8,12 @@ import subprocess
 import sys
 import textwrap
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+
+from runs import load_all  # noqa: E402
+from spice import BenchError, read_printed  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[+-]?[0-9]+)?)\s*$", re.IGNORECASE)
 MARK_BEGIN = "<!-- results: written by make datasheet (scripts/datasheet.py); do not edit -->"
 MARK_END = "<!-- end of results -->"
 
@@ -85,41 +90,19 @@ def read_values(path):
     return values
 
 
-def printed(path):
-    """Figures a bench printed as "name = number" in its log."""
-    if not os.path.isfile(path):
-        raise RunError(f"missing {path}")
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                figures[match[1].lower()] = float(match[2])
-    return figures
-
-
 def bench_figure(run, bench, corner, name, log="run.log"):
-    figures = printed(os.path.join(run, "spec", bench, corner, log))
+    figures = read_printed(os.path.join(run, "spec", bench, corner, log))
     if name not in figures:
         raise RunError(f"{bench} at {corner} printed no {name}")
     return figures[name]
 
 
-def model_records(run):
-    records = {}
-    for corner in CORNERS:
-        path = os.path.join(run, "spec", "model", corner, "model.json")
-        if not os.path.isfile(path):
-            raise RunError(f"missing {path}")
-        with open(path) as handle:
-            records[corner] = json.load(handle)
-    return records
+def day_of(path):
+    return datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc).strftime("%Y-%m-%d")
 
 
 def run_name(run):
-    stamp = os.path.getmtime(os.path.join(run, "spec", "values.csv"))
-    day = subprocess.run(["date", "-u", "-d", f"@{int(stamp)}", "+%Y-%m-%d"],
-                         capture_output=True, text=True).stdout.strip()
+    day = day_of(os.path.join(run, "spec", "values.csv"))
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
                             text=True).stdout.strip() or "an unversioned tree"
     return f"the sign-off run of {day} at commit {commit}"
@@ -225,11 +208,11 @@ def model_table(models):
              "|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         record = models[corner]
-        preamp, noise = record["channel"]["preamp"], record["channel"]["noise"]
+        preamp, noise = record["channel"].preamp, record["channel"].noise
         lines.append(f"| {corner} | {record['enc_model_e']:.0f} | {record['enc_transistors_e']:.0f} "
-                     f"| {1e9 * math.sqrt(noise['ew2']):.2f} | {1e9 * math.sqrt(noise['af'] / 1e3):.1f} "
-                     f"| {1e12 * preamp['cs']:.1f} | {1e12 * preamp['cf']:.3f} | {1e-6 * preamp['rf']:.2f} "
-                     f"| {1e-6 * preamp['a0'] * preamp['f1']:.0f} |")
+                     f"| {1e9 * math.sqrt(noise.ew2):.2f} | {1e9 * math.sqrt(noise.af / 1e3):.1f} "
+                     f"| {1e12 * preamp.cs:.1f} | {1e12 * preamp.cf:.3f} | {1e-6 * preamp.rf:.2f} "
+                     f"| {1e-6 * preamp.a0 * preamp.f1:.0f} |")
     return "\n".join(lines)
 
 
@@ -261,8 +244,7 @@ def core_sentence(run):
         report = json.load(handle)
     checks = report["checks"]
     states = ", ".join(f"{name} {checks[name]['status']}" for name in ("drc", "lvs", "pex", "spec"))
-    day = subprocess.run(["date", "-u", "-d", f"@{int(os.path.getmtime(path))}", "+%Y-%m-%d"],
-                         capture_output=True, text=True).stdout.strip()
+    day = day_of(path)
     return (f"The sign-off run of signoff/preamp_core.toml of {day} ended "
             f"SIGNOFF {report['verdict']} ({states}).")
 
@@ -414,11 +396,11 @@ These items stand in signoff/pending.
 def main(run, sheet_path, readme_path):
     try:
         values = read_values(os.path.join(run, "spec", "values.csv"))
-        models = model_records(run)
+        models = {record["corner"]: record for record in load_all(os.path.join(run, "spec", "model"))}
         name = run_name(run)
         sheet = datasheet(run, values, models, name)
         table = results_table(values)
-    except (RunError, KeyError, json.JSONDecodeError) as error:
+    except (RunError, BenchError, KeyError, json.JSONDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
