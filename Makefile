@@ -8,7 +8,7 @@ SIGNOFF  ?= signoff
 PYTHON   ?= python3
 VDD      ?= 1.62
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
-BENCHES  := gain linearity noise loop shaper_loop testpulse power startup powerup filters rftemp baseline headroom modechange
+BENCHES  := gain linearity noise loop shaper_loop testpulse power startup powerup filters rftemp baseline headroom modechange openpins
 DEPS     := build/.deps
 GDS      := build/layout/preamp_core.gds
 MERGED   := build/extracted/preamp_core_merged.spice
@@ -16,13 +16,14 @@ ROUTED   := build/flow/test_ctrl.spice
 MODEL    := build/model/spec/model
 RUN      ?= build/signoff/parcel
 
-.PHONY: typical corners mc layout extract layout-png model enc-sweep logic flow curves plots datasheet \
+.PHONY: typical corners trimsweep mc layout extract layout-png model enc-sweep logic flow curves plots datasheet \
         test own-checks probe-check replica-check wiring-check script-check model-check deps clean help
 
 help:
 	@echo "make typical       whole channel, 30 fC hit, tt, 27 C, 1.8 V: figures and doc/typical.png"
 	@echo "make corners       every bench at tt, ss and ff, 1.62 to 1.98 V, -40 to 85 C"
 	@echo "make mc VDD=1.62   fixed-seed mismatch (40 samples) at the slow corners"
+	@echo "make trimsweep     peaking, gain and levels at every trim code, tt"
 	@echo "make layout        draw the preamplifier core, then its DRC, LVS, extraction and phase margin"
 	@echo "make layout-png    doc/preamp_core_layout.png from the drawn core"
 	@echo "make model         fit the noise model at every corner and compare it with the transistors"
@@ -48,6 +49,9 @@ typical: $(DEPS) $(MERGED)
 corners: $(DEPS) $(MERGED)
 	@for b in $(BENCHES); do for c in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c || exit 1; done; done
+
+trimsweep: $(DEPS) $(MERGED)
+	$(SIGNOFF) sim $(CONFIG) trimsweep --corner tt
 
 mc: $(DEPS) $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) mc --corner ss_cold --samples 40 --at vdd=$(VDD)

@@ -5,12 +5,12 @@ parcel-csa baseline: OUT and OUT_SH levels with 0, +10 and -10 nA at IN (F12, F3
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
 cdet IN VSS 250p
 ileak IN VSS DC 0
 .control
 set chan = xch.xo
-.include inc/tempco.ctl
+.include inc/trim_search.ctl
 op
 let o = v(out)
 let s = v(xch.out_sh)

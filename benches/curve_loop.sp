@@ -7,7 +7,7 @@ parcel-csa curve_loop: loop gain of the preamplifier against frequency at 10 pF 
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA FB OUT_SH OUT_SH parcel_channel_open
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT_PA FB OUT_SH OUT_SH parcel_channel_open
 vinj FB OUT_PA DC 0 AC 1
 iinj 0 FB DC 0 AC 0
 cdet IN VSS 10p

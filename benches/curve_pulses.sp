@@ -6,7 +6,7 @@ parcel-csa curve_pulses: OUT for 3, 30 and 120 fC detector pulses into 250 pF
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
 cdet IN VSS 250p
 
 * DETECTOR PULSE
@@ -18,7 +18,7 @@ gdet IN VSS SHAPE 0 0.3u
 
 .control
 set chan = xch.xo
-.include inc/tempco.ctl
+.include inc/trim_search.ctl
 
 * 3 FC
 alter @gdet[gain] = 0.3u

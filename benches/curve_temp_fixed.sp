@@ -7,7 +7,7 @@ parcel-csa curve_temp_fixed: input gm, crossover and phase margin from -40 to 85
 .include inc/fixed_bias.inc
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA FB OUT_SH OUT_SH IREF parcel_channel_fixed
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT_PA FB OUT_SH OUT_SH IREF parcel_channel_fixed
 vinj FB OUT_PA DC 0 AC 1
 iinj 0 FB DC 0 AC 0
 cdet IN VSS 250p

@@ -4,7 +4,9 @@ vss VSS 0 0
 vmon MON_EN 0 0
 vimon IMON 0 0.9
 xref VDD VSS IREF cgm_ref
-xbias VDD VSS IREF MON_EN IMON VBP VBPC VBN VBNC VREF_PA VREF_SH POR bias_dist
+* trim code 0: A0-A3 and U in, B0-B3 shorted
+xbias VDD VSS IREF MON_EN IMON VBP VBPC VBN VBNC VREF_PA VREF_SH POR
++ VSS VSS VSS VSS VSS VDD VDD VDD VDD bias_dist
 xflt VDD VSS VREF_PA VBP POR VF VBPF input_filter
 
 * LEAK PROBES

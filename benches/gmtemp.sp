@@ -7,7 +7,7 @@ parcel-csa gmtemp: input transconductance over temperature, from the ports
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA FB OUT_SH OUT_SH parcel_channel_open
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT_PA FB OUT_SH OUT_SH parcel_channel_open
 vinj FB OUT_PA DC 0 AC 1
 cdet IN VSS 250p
 xrep_cc 0 0 sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5

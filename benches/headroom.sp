@@ -9,7 +9,7 @@ parcel-csa headroom: margin from saturation of the signal-path transistors (F3, 
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
 cdet IN VSS 250p
 idet IN VSS PULSE(0 12u 5u 1n 1n 9n 100u)
 
@@ -49,7 +49,7 @@ xhr_s2c xch.out_pa xch.xo.vbpc xch.xo.xpa.s2m vdd sense_pfet w=20 l=0.5
 xhr_s2n xch.out_pa xch.xo.xpa.vbn2 vss vss sense_nfet w=20 l=2
 .control
 set chan = xch.xo
-.include inc/tempco.ctl
+.include inc/trim_search.ctl
 save @m.xhr_tail.xdev.msky130_fd_pr__pfet_01v8[vds] @m.xhr_tail.xdev.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xhr_m1.xdev.msky130_fd_pr__pfet_01v8[vds] @m.xhr_m1.xdev.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xhr_m2.xdev.msky130_fd_pr__pfet_01v8[vds] @m.xhr_m2.xdev.msky130_fd_pr__pfet_01v8[vdsat]

@@ -5,11 +5,11 @@ parcel-csa linearity: INL over 3 to 120 fC into 250 pF
 .include inc/fixture.inc
 .include inc/detector_mode.inc
 .include inc/detector_train.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
 cdet IN VSS 250p
 .control
 set chan = xch.xo
-.include inc/tempco.ctl
+.include inc/trim_search.ctl
 * 50 ns steps, as in the testpulse bench: at ff_hot the INL moved from 0.0215
 * to 0.0192 % against 10 ns (row 1 %)
 tran 50n 137u

@@ -14,14 +14,14 @@ parcel-csa loop: phase margin of the preamplifier's feedback loop
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA FB OUT_SH OUT_SH parcel_channel_open
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT_PA FB OUT_SH OUT_SH parcel_channel_open
 vinj FB OUT_PA DC 0 AC 1
 iinj 0 FB DC 0 AC 0
 cdet IN VSS {cdet}
 idet IN VSS PULSE(0 3u 5u 1n 1n 9n 100u)
 .control
 set chan = xch
-.include inc/tempco.ctl
+.include inc/trim_search.ctl
 set lgout = out_pa
 set lgfb = fb
 .include inc/loopgain.ctl

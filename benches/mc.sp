@@ -4,41 +4,50 @@ parcel-csa mc: one mismatch sample against the same run's mismatch-free channel
 * mc_gain_tol of the mismatch-free values, and the phase margin (the loop
 * bench's probe, between OUT_PA and FB) is at least mc_pm_min_deg at both
 * 10 pF and 250 pF; else 0. Mismatch-free: alterparam mc_mm_switch=0 and reset;
-* the sample keeps its draw across reset. The tolerances come from the
-* corner's parameters: a corner without them fails.
+* the sample keeps its draw across reset. Each state runs at the trim code of
+* its own search, as the channel's calibration would set it. The tolerances
+* come from the corner's parameters: a corner without them fails.
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA FB OUT_SH OUT_SH parcel_channel_open
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT_PA FB OUT_SH OUT_SH parcel_channel_open
 vinj FB OUT_PA DC 0 AC 1
 iinj 0 FB DC 0 AC 0
 cdet IN VSS 250p
-idet IN VSS PULSE(0 3u 5u 1n 1n 9n 100u)
+* 30 fC at 3 us, after the trim search's transients end and inside the state
+* transient of inc/mc_state.ctl
+idet IN VSS PULSE(0 3u 3u 1n 1n 9n 100u)
 vtoli toli 0 {mc_ibias_tol}
 rtoli toli 0 1meg
 vtolg tolg 0 {mc_gain_tol}
 rtolg tolg 0 1meg
 vpmmin pmmin 0 {mc_pm_min_deg}
 rpmmin pmmin 0 1meg
-* Operating points go straight to source stepping here: dynamic gmin stepping
-* led a mismatch sample at ss_hot into a false state with IN at -3 V and the
-* shaper's summing node at +9 V (res_xhigh_po's behavioural body).
-.option gminsteps=0
 .control
 set chan = xch
 set lgout = out_pa
 set lgfb = fb
 let vsup = @vdd[dc]
 set vsupply = $&vsup
+
+* MISMATCH-FREE CHANNEL, trimmed by its own search
 alterparam mc_mm_switch=0
-reset
+.include inc/trim_search.ctl
+set nom_code = $trim_code
 .include inc/mc_state.ctl
 set nom_itail = $st_itail
 set nom_gain = $st_gain
 set nom_pm10 = $st_pm10
 set nom_pm250 = $st_pm250
+
+* SAMPLE
+* trimmed again, from the mismatch-free code and the slope that search found
+set trim_start = $trim_code
+if $?trim_slope_found
+  set trim_slope = $trim_slope_found
+end
 alterparam mc_mm_switch=1
-reset
+.include inc/trim_search.ctl
 .include inc/mc_state.ctl
 op
 let toli = v(toli)
@@ -64,6 +73,7 @@ let nom_pm_min_deg = $nom_pm10
 if $nom_pm250 < $nom_pm10
   let nom_pm_min_deg = $nom_pm250
 end
-print holds dev_ibias_pct dev_gain_pct pm_min_deg nom_pm_min_deg
+let nom_trim_code = $nom_code
+print holds dev_ibias_pct dev_gain_pct pm_min_deg nom_pm_min_deg nom_trim_code
 .endc
 .end

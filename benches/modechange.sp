@@ -5,7 +5,7 @@ parcel-csa modechange: OUT's move when test mode is entered and left (F10)
 * edge, over the response to a 1 fC detector pulse into the same fixture (70 us).
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
 cfix IN VSS 10p
 vtst TSRC 0 0
 rtst TEST_IN TSRC 50

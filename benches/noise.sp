@@ -7,28 +7,31 @@ parcel-csa noise: ENC of the channel, 250 pF detector, 1 us peaking
 * resistor of that R makes 4kT/R, and a current-controlled source copies that
 * noise current across the device (no DC current flows: the resistor sits
 * at 0 V): inc/xhigh_noise.inc. Rf lies between IN and FB (the channel is
-* used here with FB joined to OUT_PA); the shaper's Rpz, Rs, R2 inside it.
-* noise_shares.py then sorts the contributions by block (F5, F6, F15).
+* used here with FB joined to OUT_PA); the shaper's Rpz and R2 segments
+* inside it. The channel runs at the trim code that its own search finds
+* (inc/trim_search.ctl). noise_shares.py then sorts the contributions by
+* block (F5, F6, F15).
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON FB FB OUT_SH OUT_SH parcel_channel_open
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FB FB OUT_SH OUT_SH parcel_channel_open
 cdet IN VSS 250p
 * 30 fC: 3 uA for 10 ns drawn out of IN at 5 us; AC 1 makes it the noise input
 idet IN VSS DC 0 AC 1 PULSE(0 3u 5u 1n 1n 9n 100u)
 .include inc/xhigh_noise.inc
 .control
 set chan = xch
-.include inc/tempco.ctl
-foreach rxh xrep_rf xrep_rpz xrep_rs xrep_r2
+.include inc/trim_search.ctl
+foreach rxh xrep_rf xrep_rpz xrep_r2_a0 xrep_r2_a1 xrep_r2_a2 xrep_r2_a3 xrep_r2_u xrep_r2_b0 xrep_r2_b1 xrep_r2_b2 xrep_r2_b3 xrep_r2
   alter @b.{$rxh}.brbody[tc1] = tcx1
   alter @b.{$rxh}.brbody[tc2] = 2.7e-6
   alter @b.{$rxh}.brbody[dtemp] = 2
 end
 op
 .include inc/xhigh_noise.ctl
+* the integrated noise is the current plot after noise; plot names count
+* every analysis of the run, the search's transients too
 noise v(out) idet dec 20 1 100meg 1
-setplot noise2
 print all > noise_contrib.txt
 set onz = $&onoise_total
 tran 10n 15u

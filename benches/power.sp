@@ -4,7 +4,7 @@ parcel-csa power: idle supply power, test mode off
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
 cdet IN VSS 250p
 .control
 set chan = xch.xo

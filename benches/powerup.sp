@@ -6,7 +6,8 @@ vss VSS 0 0
 vimon IMON 0 0.9
 cout OUT VSS 10p
 vrs rsq 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
+.include inc/trim_pins.inc
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
 cdet IN VSS 250p
 * VF and VREF_SH hang on GOhm: at the default abstol of 1 pA their operating
 * point is only defined to a few mV, so this deck asks for 1 fA.

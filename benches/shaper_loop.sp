@@ -6,7 +6,7 @@ parcel-csa shaper loop: phase margin of the shaper op-amp's feedback loop
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
-xch VDD VSS IN OUT TEST_EN TEST_IN IMON OUT_PA OUT_PA OUT_SH FB_SH parcel_channel_open
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT_PA OUT_PA OUT_SH FB_SH parcel_channel_open
 cdet IN VSS 250p
 
 * MIDDLEBROOK PROBE
@@ -15,7 +15,7 @@ iinj 0 FB_SH DC 0 AC 0
 
 .control
 set chan = xch
-.include inc/tempco.ctl
+.include inc/trim_search.ctl
 set lgout = out_sh
 set lgfb = fb_sh
 .include inc/loopgain.ctl

@@ -5,7 +5,9 @@ vmon MON_EN 0 0
 vimon IMON 0 0.9
 xref VDD VSS IREFC cgm_ref
 vmeas IREF IREFC 0
-xbias VDD VSS IREF MON_EN IMON VBP VBPC VBN VBNC VREF_PA VREF_SH POR bias_dist
+* trim code 0: A0-A3 and U in, B0-B3 shorted
+xbias VDD VSS IREF MON_EN IMON VBP VBPC VBN VBNC VREF_PA VREF_SH POR
++ VSS VSS VSS VSS VSS VDD VDD VDD VDD bias_dist
 .control
 set num_threads=1
 

@@ -8,14 +8,14 @@ parcel-csa testpulse: test-pulse response predicting the detector response
 .include inc/detector_mode.inc
 .include inc/detector_train.inc
 .include inc/test_train.inc
-xd VDD VSS IN OUT TEST_EN TEST_IN IMON parcel_channel
+xd VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
 cdet IN VSS 250p
-xt VDD VSS IN_T OUT_T TEST_EN_T TEST_IN_T IMON parcel_channel
+xt VDD VSS IN_T OUT_T TEST_EN_T TEST_IN_T IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
 cfix IN_T VSS 10p
 cout_t OUT_T VSS 10p
 .control
 set chan = xd.xo
-.include inc/tempco.ctl
+.include inc/trim_search.ctl
 set chan = xt.xo
 .include inc/tempco.ctl
 * 50 ns steps: five times fewer than 10 ns, and the error at tt moved only

@@ -1,4 +1,5 @@
 .subckt bias_dist VDD VSS IREF MON_EN IMON VBP VBPC VBN VBNC VREF_PA VREF_SH POR
++ TR0 TR1 TR2 TR3 TR4 TR5 TR6 TR7 TR8
 
 * PFET REFERENCE
 * wide-swing diode
@@ -48,14 +49,37 @@ xr1 TD GV VSS sky130_fd_pr__res_high_po w=0.69 l=493
 xr2 GV VSS VSS sky130_fd_pr__res_high_po w=0.69 l=847
 
 * DIVIDER
-* Six equal segments from VT to VREF_PA, tapped after four, give
-* 3*TAP - 2*VREF_PA = VT, the OUT_SH baseline at the shaper's DC gain of 2.
-xd1 VT D1 VSS sky130_fd_pr__res_high_po w=0.69 l=423
-xd2 D1 D2 VSS sky130_fd_pr__res_high_po w=0.69 l=423
-xd3 D2 D3 VSS sky130_fd_pr__res_high_po w=0.69 l=423
-xd4 D3 TAP VSS sky130_fd_pr__res_high_po w=0.69 l=423
-xd5 TAP D5 VSS sky130_fd_pr__res_high_po w=0.69 l=423
-xd6 D5 VREF_PA VSS sky130_fd_pr__res_high_po w=0.69 l=423
+* A copy of the shaper's string at eight times its resistance: Rs + Rpz from
+* VREF_PA to TAP, then R2 with its trim segments and switches from TAP to VT.
+* The tap sits at 1/(1 + G) of VT - VREF_PA at every code, which holds the
+* OUT_SH baseline at (1 + G) TAP - G VREF_PA = VT. Each length gives eight
+* times the shaper device's resistance, heads included.
+* Rs + Rpz, 476 kOhm
+xdl1 VREF_PA DL VSS sky130_fd_pr__res_high_po w=0.69 l=504.6
+xdl2 DL TAP VSS sky130_fd_pr__res_high_po w=0.69 l=504.6
+* trim segments, switched by TR0-TR8 as in the shaper
+xda0 TAP D1 VSS sky130_fd_pr__res_high_po w=0.69 l=55.73
+xda1 D1 D2 VSS sky130_fd_pr__res_high_po w=0.69 l=112.6
+xda2 D2 D3 VSS sky130_fd_pr__res_high_po w=0.69 l=226.3
+xda3 D3 D4 VSS sky130_fd_pr__res_high_po w=0.69 l=453.8
+xdu D4 D5 VSS sky130_fd_pr__res_high_po w=0.69 l=55.73
+xdb0 D5 D6 VSS sky130_fd_pr__res_high_po w=0.69 l=99.94
+xdb1 D6 D7 VSS sky130_fd_pr__res_high_po w=0.69 l=201.0
+xdb2 D7 D8 VSS sky130_fd_pr__res_high_po w=0.69 l=403.1
+xdb3 D8 D9 VSS sky130_fd_pr__res_high_po w=0.69 l=807.3
+* 0.7 kOhm against segments of 27 kOhm and more
+xwa0 TAP TR0 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xwa1 D1 TR1 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xwa2 D2 TR2 D3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xwa3 D3 TR3 D4 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xwu D4 TR4 D5 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xwb0 D5 TR5 D6 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xwb1 D6 TR6 D7 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xwb2 D7 TR7 D8 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xwb3 D8 TR8 D9 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+* R2's fixed part, 524 kOhm
+xdt1 D9 DT VSS sky130_fd_pr__res_high_po w=0.69 l=554.8
+xdt2 DT VT VSS sky130_fd_pr__res_high_po w=0.69 l=554.8
 
 * VREF_PA
 xa1 A1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1

@@ -1,18 +1,79 @@
 .subckt shaper VDD VSS IN OUT_SH FB_SH VREF_SH VBP VBPC VBN VBNC
++ TR0 TR1 TR2 TR3 TR4 TR5 TR6 TR7 TR8 TC0 TC1 TC2 TC3 TC4 TC5 TC6 TC7 TC8
 
-* POLE-ZERO NETWORK
+* INPUT NETWORK
+* Rs comes first, so that OUT_PA sees a resistor at the loop's crossover and the
+* trim capacitors on X stay off the preamplifier's output.
+* Rs 9.83 kOhm: Rs || Rpz times Cpz is 0.55 of tau1, the trim's shortest setting.
+* res_high_po: a res_xhigh_po this short on OUT_PA gave a false operating
+* point with its behavioural body at 48 V, where its voltage coefficient
+* turns its resistance negative.
+xrs IN X VSS sky130_fd_pr__res_high_po w=1.41 l=41.49
 * Rpz 49.7 kOhm: Rpz Cpz equals Rf Cf, same device types
-xrpz IN X VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.614
-* Cpz 20.1 pF, bottom plates on X to keep their parasitic off OUT_PA
-xcpz IN X sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4 mult=4
-* Rs 21.3 kOhm: tau1 = (Rs || Rpz) Cpz = 0.30 us
-xrs X SUM VSS sky130_fd_pr__res_xhigh_po w=1.41 l=14.388
+xrpz X SUM VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.614
+* Cpz 20.1 pF, bottom plates on X, where their parasitic joins the trim capacitors
+xcpz SUM X sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4 mult=4
+
+* TAU1 TRIM
+* tau1 = (Rs || Rpz)(Cpz + Cx) = k 0.30 us. Units of 1.03 pF step k by 0.028
+* (A0-A3, U) and units of 1.83 pF by 0.05 (B0-B3); TCn high connects its group.
+* Bottom plates on X; the switch side sees only the top plate's parasitic.
+xca0 NA0 X sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xca1 NA1 X sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 m=2 mult=2
+xca2 NA2 X sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 m=4 mult=4
+xca3 NA3 X sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 m=8 mult=8
+xcu NU X sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xcb0 NB0 X sky130_fd_pr__cap_mim_m3_1 w=30.12 l=30.12
+xcb1 NB1 X sky130_fd_pr__cap_mim_m3_1 w=30.12 l=30.12 m=2 mult=2
+xcb2 NB2 X sky130_fd_pr__cap_mim_m3_1 w=30.12 l=30.12 m=4 mult=4
+xcb3 NB3 X sky130_fd_pr__cap_mim_m3_1 w=30.12 l=30.12 m=8 mult=8
+* 1.5 um of switch per pF: Ron C near 0.5 ns, far below tau1
+xsa0 NA0 TC0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+xsa1 NA1 TC1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15
+xsa2 NA2 TC2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15
+xsa3 NA3 TC3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15
+xsu NU TC4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+xsb0 NB0 TC5 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15
+xsb1 NB1 TC6 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15
+xsb2 NB2 TC7 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15
+xsb3 NB3 TC8 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15
 
 * FEEDBACK
-* R2 142 kOhm = 2 (Rs + Rpz): the DC gain of 2 that bias_dist's VREF_SH divider assumes
-xr2 SUM FB_SH VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96.108
-* C2 7.75 pF: tau2 = R2 C2 = 1.10 us
-xc2 SUM FB_SH sky130_fd_pr__cap_mim_m3_1 w=62.04 l=62.04
+* R2 = k 119 kOhm and C2 9.24 pF: tau2 = k 1.10 us. R2 over Rs + Rpz is the DC
+* gain G = 2k, which bias_dist's replica divider follows for the VREF_SH tap.
+* C2 sets the peak per fC, so the trim holds the gain.
+xc2 SUM FB_SH sky130_fd_pr__cap_mim_m3_1 w=67.75 l=67.75
+* TAU2 TRIM
+* Segments of 3.35 kOhm (A0-A3, U) and 5.95 kOhm (B0-B3); TRn high shorts its
+* segment. They sit next to SUM, where the string is lowest in voltage, so an
+* nFET switch conducts at every code a corner's trim can reach.
+xra0 SUM S1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=2.244
+xra1 S1 S2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4.510
+xra2 S2 S3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.042
+xra3 S3 S4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=18.11
+xru S4 S5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=2.244
+xrb0 S5 S6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4.006
+xrb1 S6 S7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=8.034
+xrb2 S7 S8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=16.09
+xrb3 S8 S9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=32.20
+* lvt, 150 to 250 ohm with the string near 0.75 V at ss -40 C, 1.62 V
+xta0 SUM TR0 S1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+xta1 S1 TR1 S2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+xta2 S2 TR2 S3 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+xta3 S3 TR3 S4 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+xtu S4 TR4 S5 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+xtb0 S5 TR5 S6 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+xtb1 S6 TR6 S7 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+xtb2 S7 TR7 S8 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+xtb3 S8 TR8 S9 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+* R2's fixed part, 65.5 kOhm: k = 0.55 with every segment shorted
+xr2 S9 FB_SH VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.29
+
+* OPERATING-POINT START
+* The res_xhigh_po bodies also allow false operating points at tens of volts,
+* which source stepping reached at some trim codes. Starting X and SUM near
+* their levels keeps ngspice on the real one; it sets no circuit value.
+.nodeset v(X)=0.3 v(SUM)=0.55
 
 * OVERLOAD CLAMPS
 * The diodes hold SUM and X above about -0.6 V on overload. They also keep

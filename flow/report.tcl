@@ -71,10 +71,25 @@ write_spef $spef
 read_spef $spef
 
 # SLACK
-# Each output must have exactly one constrained path from TEST_EN for setup
-# and for hold, so that an unconstrained design gives no figure.
+# Each output must have exactly one constrained path for setup and for hold,
+# starting at an input that it decodes, so that an unconstrained design gives
+# no figure.
+set ports {PARK MON_EN}
+set sources(PARK)   TEST_EN
+set sources(MON_EN) TEST_EN
+foreach prefix {TR TC} {
+    for {set s 0} {$s < 9} {incr s} {
+        set port $prefix$s
+        lappend ports $port
+        set sources($port) TRIM4
+        if { $s != 4 } {
+            lappend sources($port) TRIM[expr { $s % 5 }]
+        }
+    }
+}
+
 set worst ""
-foreach port {PARK MON_EN} {
+foreach port $ports {
     foreach delay {max min} {
         set paths [find_timing_paths -path_delay $delay -to [get_ports $port]]
         if { [llength $paths] != 1 } {
@@ -83,7 +98,8 @@ foreach port {PARK MON_EN} {
         set path [lindex $paths 0]
         set start [get_full_name [get_property $path startpoint]]
         set slack [get_property $path slack]
-        if { $start ne "TEST_EN" || ![string is double -strict $slack] || abs($slack) > 1e6 } {
+        if { [lsearch -exact $sources($port) $start] < 0 || ![string is double -strict $slack]
+             || abs($slack) > 1e6 } {
             fail "$delay path to $port from '$start' with slack '$slack'"
         }
         puts [format "%s %s %s slack %.4f ns" $corner $delay $port $slack]

@@ -47,7 +47,17 @@ set supply_net(VNB)  VSS
 read_db $odb_file
 set block [ord::get_db_block]
 
-foreach port {TEST_EN PARK MON_EN} {
+# PORTS
+# Subcircuit pin order after the supplies: inputs, then PARK and MON_EN, then
+# the trim switches by segment.
+set ports {TEST_EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PARK MON_EN}
+foreach prefix {TR TC} {
+    for {set s 0} {$s < 9} {incr s} {
+        lappend ports $prefix$s
+    }
+}
+
+foreach port $ports {
     set bterm [$block findBTerm $port]
     if { $bterm eq "NULL" || [[$bterm getNet] getName] ne $port } {
         fail "port $port is missing or not on its own net"
@@ -95,7 +105,7 @@ if { [llength $lines] == 0 } {
 set stream [open $::env(SPICE_OUT) w]
 puts $stream "* Generated from the routed test_ctrl by make flow (flow/run.sh); not edited by hand."
 puts $stream "* Cells without devices are left out: [join $left_out {, }]."
-puts $stream ".subckt test_ctrl VDD VSS TEST_EN PARK MON_EN"
+puts $stream ".subckt test_ctrl VDD VSS [join $ports]"
 foreach entry [lsort -index 0 $lines] {
     puts $stream [lindex $entry 1]
 }

@@ -30,7 +30,7 @@ class Preamp:
 class Shaper:
     g0: float           # DC gain magnitude from OUT_PA to OUT
     tz: float           # pole-zero zero, Rpz Cpz (s)
-    t1: float           # CR pole, (Rs || Rpz) Cpz (s)
+    t1: float           # CR pole, (Rs || Rpz)(Cpz + Cx) (s)
     t2: float           # RC pole, R2 C2 (s)
     t3: float           # output pole, the buffer's Ro into 10 pF (s)
     t4: float           # the shaper op-amp's own closed-loop pole (s)
@@ -46,9 +46,11 @@ class Noise:
     post_f: float       # shaper and buffer: 1/f coefficient referred to OUT_PA (V^2)
     out_w2: float       # buffer and its bias: white density at OUT behind the output pole (V^2/Hz)
     out_f: float        # buffer and its bias: 1/f coefficient at OUT (V^2)
-    rpz: float          # shaper resistors, for their 4kT/R (ohm); 0 leaves a term out
-    rs: float
-    r2: float
+    rpz: float          # a res_xhigh_po, for its 4kT/R (ohm); 0 leaves the term out
+    r2: float           # the same for R2's body at the trim code (fixed part and segments in the string)
+    rs: float           # a res_high_po, whose noise ngspice gives, so it is in post_w2 (ohm)
+    cpz: float          # Cpz, across Rpz (F)
+    cx: float           # trim capacitance from X to ground at the trim code (F)
     temp_c: float       # for 4kT
 
 
@@ -186,18 +188,22 @@ def output_noise_density(f, ch, terms=TERMS):
         at_input = at_input + four_kt / p.rf + n.ip2
     total = total + np.abs(channel_transfer(s, ch)) ** 2 * at_input
 
-    # shaper and buffer: their transistors referred to OUT_PA; Rs as a series
-    # voltage, Rpz's current through Zpz and R2's current into the summing
-    # node, each referred to OUT_PA; the buffer behind the output pole only
+    # shaper and buffer: their transistors and Rs referred to OUT_PA, and the
+    # 4kT/R of Rpz and R2. The input network runs OUT_PA, Rs, X (Cx to
+    # ground), Rpz || Cpz, SUM. Rpz's current through Zpz is a voltage in
+    # series with Zpz, which Rs and Cx on X refer to OUT_PA as (1 + s Rs Cx).
+    # R2's current into SUM is referred to OUT_PA through the network's
+    # impedance, Rs + Zpz (1 + s Rs Cx). Zpz takes the bench's Cpz, because
+    # the fitted tz trades against t2. The buffer sits behind the output pole
+    # only.
     if "shaper" in terms:
-        z_pz = n.rpz / (1 + s * sh.tz)
+        z_pz = n.rpz / (1 + s * n.rpz * n.cpz)
+        at_x = 1 + s * n.rs * n.cx
         at_shaper = n.post_w2 + n.post_f / f
-        if n.rs > 0:
-            at_shaper = at_shaper + four_kt * n.rs
         if n.rpz > 0:
-            at_shaper = at_shaper + four_kt / n.rpz * np.abs(z_pz) ** 2
+            at_shaper = at_shaper + four_kt / n.rpz * np.abs(z_pz * at_x) ** 2
         if n.r2 > 0:
-            at_shaper = at_shaper + four_kt / n.r2 * np.abs(n.rs + z_pz) ** 2
+            at_shaper = at_shaper + four_kt / n.r2 * np.abs(n.rs + z_pz * at_x) ** 2
         total = total + np.abs(shaper_transfer(s, sh)) ** 2 * at_shaper
         total = total + (n.out_w2 + n.out_f / f) / np.abs(1 + s * sh.t3) ** 2
     return total

@@ -36,12 +36,22 @@ def inline(path, seen=()):
 
 
 def assemble(deck, header, netlist, params=None):
-    """A runnable deck: the bench's title, the corner's header and cells, then the bench."""
+    """A runnable deck: the bench's title, the corner's header and cells, the bench, then params.
+
+    The params go after the bench's own lines and before its .end, because
+    ngspice keeps the last .param of a name: they override a default that the
+    bench sets itself (the fixture's trim_b0..trim_b4).
+    """
     lines = inline(deck)
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for name, value in (params or {}).items():
-        out.append(f".param {name}={value:.9g}")
-    return "\n".join(out + lines[1:]) + "\n"
+    body = lines[1:]
+    end = len(body)
+    while end > 0 and not body[end - 1].strip():
+        end -= 1
+    if end > 0 and body[end - 1].strip().lower() == ".end":
+        end -= 1
+    settings = [f".param {name}={value:.9g}" for name, value in (params or {}).items()]
+    out = [lines[0], f".include {header}", f".include {netlist}"] + body[:end] + settings + body[end:]
+    return "\n".join(out) + "\n"
 
 
 def run(deck, header, netlist, folder, params=None, expect=()):

@@ -6,17 +6,21 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def instances(path, subckt):
-    """The instance lines of one subcircuit, whitespace folded, in order."""
+    """The instance lines of one subcircuit, continuations joined and whitespace folded, in order."""
     lines, inside = [], False
     for line in path.read_text().splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt" and words[1] == subckt:
-            inside = True
+            inside, header = True, True
         elif words[0].lower() == ".ends" and inside:
             return lines
+        elif inside and words[0] == "+":
+            if not header:
+                lines[-1] += " " + " ".join(words[1:])
         elif inside:
+            header = False
             lines.append(" ".join(words))
     sys.exit(f"wiring check: no subcircuit {subckt} in {path}")
 

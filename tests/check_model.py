@@ -10,9 +10,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
 sys.path.insert(0, str(ROOT / "model"))
 
-from channel import (ELECTRON, Channel, Noise, Preamp, Shaper, enc2_flicker_series,  # noqa: E402
-                     enc2_parallel, enc2_white_series, enc_electrons, preamp_transimpedance,
-                     response_per_electron)
+from channel import (BOLTZMANN, ELECTRON, KELVIN, Channel, Noise, Preamp, Shaper,  # noqa: E402
+                     enc2_flicker_series, enc2_parallel, enc2_white_series, enc_electrons,
+                     output_noise_density, preamp_transimpedance, response_per_electron)
 from fit import fit_input_noise, fit_preamp  # noqa: E402
 from runs import load, worst  # noqa: E402
 from spice import BenchError, read_table, read_values  # noqa: E402
@@ -46,7 +46,7 @@ def ideal(ew2=0.0, af=0.0, ip2=0.0):
     preamp = Preamp(rf=1e12, cf=0.5e-12, cin=0.0, cs=0.0, a0=0.0, f1=1.0, f2=1.0)
     shaper = Shaper(g0=1e-3, tz=preamp.rf * preamp.cf, t1=TAU, t2=TAU, t3=1e-12, t4=1e-12)
     noise = Noise(ew2=ew2, af=af, ef2=0.0, ip2=ip2, post_w2=0.0, post_f=0.0, out_w2=0.0, out_f=0.0,
-                  rpz=0.0, rs=0.0, r2=0.0, temp_c=-273.15)
+                  rpz=0.0, rs=0.0, r2=0.0, cpz=0.0, cx=0.0, temp_c=-273.15)
     return Channel(preamp, shaper, noise, C_TOTAL - preamp.cf)
 
 
@@ -62,6 +62,37 @@ for name, channel, closed in (
     exact = math.sqrt(closed) / ELECTRON
     check(f"CR-RC: {name} ENC within 2 % of its closed form", abs(model / exact - 1) < 0.02,
           f"{model:.1f} e against {exact:.1f} e")
+
+
+# SHAPER RESISTORS AGAINST A NODAL SOLVE OF THE INPUT NETWORK
+# OUT_PA, Rs, X (Cx to ground), Rpz || Cpz, SUM, and R2 || C2 to OUT_SH around
+# an ideal op-amp, at the trim's ends and at code 0. The noise currents of Rpz
+# and R2 are solved at OUT_SH each on its own and add in power (Rs's noise is
+# ngspice's, in the fitted shaper noise).
+def network_noise(f, rs, rpz, cpz, cx, r2, c2, temp_c):
+    s = 2j * math.pi * f
+    four_kt = 4 * BOLTZMANN * (temp_c + KELVIN)
+    y_pz = 1 / rpz + s * cpz
+    y_x = 1 / rs + s * cx + y_pz
+    z_2 = r2 / (1 + s * r2 * c2)
+    from_rpz = (1 - y_pz / y_x) * z_2
+    return four_kt * (np.abs(from_rpz) ** 2 / rpz + np.abs(z_2) ** 2 / r2)
+
+
+f = np.logspace(2, 7, 51)
+for k, cx in ((0.55, 0.0), (1.0, 16.5e-12), (1.75, 43.9e-12)):
+    rs, rpz, cpz, c2 = 9.83e3, 49.7e3, 20.1e-12, 9.24e-12
+    r2 = k * 119e3
+    shaper = Shaper(g0=r2 / (rs + rpz), tz=rpz * cpz, t1=rs * rpz / (rs + rpz) * (cpz + cx), t2=r2 * c2,
+                    t3=1e-15, t4=1e-15)
+    noise = Noise(ew2=0.0, af=0.0, ef2=0.0, ip2=0.0, post_w2=0.0, post_f=0.0, out_w2=0.0, out_f=0.0,
+                  rpz=rpz, rs=rs, r2=r2, cpz=cpz, cx=cx, temp_c=27.0)
+    channel = Channel(ideal().preamp, shaper, noise, 250e-12)
+    model = output_noise_density(f, channel, ("shaper",))
+    solved = network_noise(f, rs, rpz, cpz, cx, r2, c2, 27.0)
+    error = np.max(np.abs(model / solved - 1))
+    check(f"Rpz's and R2's 4kT/R at OUT against the network, k {k}", error < 1e-6,
+          f"largest error {error:.3g}")
 
 # FITS ON SPECTRA OF KNOWN PARAMETERS
 truth = Preamp(rf=2e6, cf=0.52e-12, cin=8e-12, cs=9e-12, a0=8e4, f1=3.7e3, f2=60e6)
@@ -114,13 +145,24 @@ bench = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], captu
 check("model bench outside signoff exits non-zero with no figure",
       bench.returncode != 0 and " = " not in bench.stdout, f"exit {bench.returncode}")
 
+# TRIM CODE FROM THE ENC DECK'S LOG
+import bench as model_bench  # noqa: E402
+
+check("trim code reads from the ENC log", model_bench.read_trim_code(CASES / "enc_log.txt") == -5)
+check("ENC log without a trim code fails", fails(lambda: model_bench.read_trim_code(CASES / "enc_log_no_code.txt")))
+check("ENC log with a garbled trim code fails",
+      fails(lambda: model_bench.read_trim_code(CASES / "enc_log_garbled_code.txt")))
+pins = {code: model_bench.trim_pins(code) for code in range(-16, 16)}
+check("trim pins carry each code in two's complement",
+      all(sum(pins[code][f"trim_b{bit}"] << bit for bit in range(4)) - 16 * pins[code]["trim_b4"] == code
+          for code in pins))
+
 with tempfile.TemporaryDirectory() as folder:
     for sub in ("preamp", "shaper"):
         os.makedirs(os.path.join(folder, sub))
-    import bench as model_bench
     check("model fit with no bench output fails",
           fails(lambda: model_bench.build_model(os.path.join(folder, "preamp"), os.path.join(folder, "shaper"),
-                                                {"rf_ohm": 2e6, "out_pa_v": 0.24}, 27.0)))
+                                                {"rf_ohm": 2e6, "out_pa_v": 0.24}, 0, 27.0)))
 
 passed = sum(results)
 print(f"model checks: {passed} passed, {len(results) - passed} failed")

@@ -11,9 +11,9 @@ op
 let it = 100*abs(i(vimon))
 set st_itail = $&it
 alter @vten[dc] = 0
-tran 10n 15u
-meas tran vbase find v(out) at=4.98u
-meas tran vlow min v(out) from=5u to=15u
+tran 10n 5.5u
+meas tran vbase find v(out) at=2.98u
+meas tran vlow min v(out) from=3u to=5.5u
 let g = 1000*(vbase - vlow)/30
 set st_gain = $&g
 .include loopgain.ctl

@@ -1,0 +1,65 @@
+parcel-csa trimsweep: peaking, gain and levels at every trim code
+* Each of the 32 codes, from -16 to 15 (two's complement of TRIM4..TRIM0), in
+* order: the peaking time and response of a 30 fC detector pulse into 250 pF
+* from the search's short transient (inc/trim_eval.ctl), and the OUT and
+* OUT_SH baselines of its operating point. The peaking must rise with the
+* code, by at most 3 % a step.
+.include ../cells/parcel_channel.spice
+.include inc/fixture.inc
+.include inc/detector_mode.inc
+xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
+cdet IN VSS 250p
+.control
+set chan = xch.xo
+set ts_runs = 0
+
+* RESULTS
+* kept in the const plot, which outlives each transient's plot
+setplot const
+let sweep_code = vector(32)
+let sweep_tp = vector(32)
+let sweep_gain = vector(32)
+let sweep_out = vector(32)
+let sweep_outsh = vector(32)
+let sweep_k = 0
+
+* SWEEP
+foreach code -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set ts_code = $code
+  .include inc/trim_eval.ctl
+  let ts_vb = v(out)[0]
+  let ts_gain = 1000*(ts_vb - ts_vlow)/30
+  let ts_sh = v(xch.out_sh)[0]
+  set sw_vb = $&ts_vb
+  set sw_gain = $&ts_gain
+  set sw_sh = $&ts_sh
+  setplot const
+  let sweep_code[sweep_k] = $code
+  let sweep_tp[sweep_k] = $ts_tp
+  let sweep_gain[sweep_k] = $sw_gain
+  let sweep_out[sweep_k] = $sw_vb
+  let sweep_outsh[sweep_k] = $sw_sh
+  let sweep_k = sweep_k + 1
+end
+
+* TABLE AND FIGURES
+setplot new
+let code = sweep_code
+let tpeak_ns = sweep_tp
+let gain_mv_per_fc = sweep_gain
+let out_v = sweep_out
+let out_sh_v = sweep_outsh
+setscale code
+wrdata trimsweep.txt tpeak_ns gain_mv_per_fc out_v out_sh_v
+let steps = sweep_tp[1,31] - sweep_tp[0,30]
+let monotonic = vecmin(steps) gt 0
+let max_step_pct = 100*vecmax(abs(steps)/sweep_tp[0,30])
+let tpeak_min_ns = sweep_tp[0]
+let tpeak_max_ns = sweep_tp[31]
+let gain_min = vecmin(sweep_gain)
+let gain_max = vecmax(sweep_gain)
+let out_min_v = vecmin(sweep_out)
+let outsh_margin_v = @vdd[dc] - vecmax(sweep_outsh)
+print monotonic max_step_pct tpeak_min_ns tpeak_max_ns gain_min gain_max out_min_v outsh_margin_v
+.endc
+.end

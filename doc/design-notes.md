@@ -239,11 +239,13 @@ The model (model/channel.py) carries the preamplifier as Zf = Rf/(1 + s Rf Cf)
 around an amplifier A0/((1 + s/w1)(1 + s/w2)) loaded by Cdet + Cin, the shaper
 and buffer as -G0 (1 + s tz)/((1 + s t1)(1 + s t2)(1 + s t3)(1 + s t4)), and
 the noise as series white, 1/f and 1/f^2 densities at the preamplifier's
-input, a parallel density at IN besides Rf's 4kT/R, the shaper's resistors'
-4kT/R, and the shaper's and buffer's own noise. Its ENC is the integral of the
+input, a parallel density at IN besides Rf's 4kT/R, the 4kT/R of Rpz and R2,
+and the shaper's and buffer's own noise (Rs's among it, since Rs is a
+res_high_po, which ngspice gives noise). Its ENC is the integral of the
 output density over the peak of its own pulse response. The bench
-(model/bench.py) fits it at each corner to the block benches in
-benches/model/ and runs benches/noise.sp for the transistors' ENC.
+(model/bench.py) runs benches/noise.sp for the transistors' ENC first, reads
+the trim code that the deck's own search chose from its log, and fits the
+model at that code to the block benches in benches/model/.
 
 - **The first transimpedance fit diverged** (rms error 1.5 in nepers). Cause:
   the bench's iin draws current out of IN, so the measured transimpedance is
@@ -280,6 +282,18 @@ benches/model/ and runs benches/noise.sp for the transistors' ENC.
   tracks the transistors (2910 against 2906 e at tt), and its 1/f^2 term moves
   from 20 to 59 nV/rtHz at 1 kHz, so the planted fault uses 20 units. The
   vref_noise row catches it (348 to 361 e against 300 at tt and ff_hot).
+- **A param written ahead of the fixture's .param had no effect.** ngspice
+  keeps the last .param of a name, and the fixture sets trim_b0..trim_b4 to 0.
+  The model's runner now writes its params after the bench's own lines, and
+  each fit bench prints the code that its TRIM pins carry, which the model
+  bench compares with the chosen code.
+- **The shaper's input network changed order** (Rs first, then Rpz || Cpz,
+  with the trim capacitance Cx from X to ground). Rpz's noise now reaches
+  OUT_PA through the divider of Rs and Cx, as Zpz (1 + s Rs Cx), and R2's
+  through Rs + Zpz (1 + s Rs Cx). The shaper bench gives Cpz and the Cx of
+  the units that the code connects from the netlist, because the fitted tz
+  trades against t2. tests/check_model.py compares both terms with a nodal
+  solve of the network.
 
 ## Test logic and flow
 
