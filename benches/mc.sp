@@ -5,7 +5,8 @@ parcel-csa mc: one mismatch sample against the same run's mismatch-free channel
 * bench's probe, between OUT_PA and FB) is at least mc_pm_min_deg at both
 * 10 pF and 250 pF; else 0. Mismatch-free: alterparam mc_mm_switch=0 and reset;
 * the sample keeps its draw across reset. Each state runs at the trim code of
-* its own search, as the channel's calibration would set it. The tolerances
+* its own search, as the channel's calibration would set it, and takes its
+* gain from that search's 30 fC transient at the chosen code. The tolerances
 * come from the corner's parameters: a corner without them fails.
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
@@ -14,9 +15,6 @@ xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT_PA FB 
 vinj FB OUT_PA DC 0 AC 1
 iinj 0 FB DC 0 AC 0
 cdet IN VSS 250p
-* 30 fC at 3 us, after the trim search's transients end and inside the state
-* transient of inc/mc_state.ctl
-idet IN VSS PULSE(0 3u 3u 1n 1n 9n 100u)
 vtoli toli 0 {mc_ibias_tol}
 rtoli toli 0 1meg
 vtolg tolg 0 {mc_gain_tol}
@@ -27,11 +25,13 @@ rpmmin pmmin 0 1meg
 set chan = xch
 set lgout = out_pa
 set lgfb = fb
+set lg_coarse
 let vsup = @vdd[dc]
 set vsupply = $&vsup
 
 * MISMATCH-FREE CHANNEL, trimmed by its own search
 alterparam mc_mm_switch=0
+reset
 .include inc/trim_search.ctl
 set nom_code = $trim_code
 .include inc/mc_state.ctl
@@ -47,6 +47,7 @@ if $?trim_slope_found
   set trim_slope = $trim_slope_found
 end
 alterparam mc_mm_switch=1
+reset
 .include inc/trim_search.ctl
 .include inc/mc_state.ctl
 op

@@ -20,6 +20,7 @@ MARK_END = "<!-- end of results -->"
 # README's table: row, label, limit text, and whether a larger value is worse
 README_ROWS = [
     ("enc", "ENC, 250 pF, 1 us (e)", "<= 3500", True),
+    ("enc_peaking", "peaking time, trimmed (ns)", "950-1050", None),
     ("model", "model against transistors, ENC (%)", "<= 10", True),
     ("inl", "INL, 3-120 fC (%)", "<= 1", True),
     ("pm", "phase margin, 10 and 250 pF (deg)", ">= 50", False),
@@ -36,8 +37,6 @@ README_ROWS = [
     ("flow_slack_slow", "slack, slow Liberty, 5% derate (ns)", ">= 0", False),
     ("flow_slack_fast", "slack, fast Liberty, 5% derate (ns)", ">= 0", False),
     ("model_gain", "model against transistors, gain (%)", "-5 to 5", None),
-    ("peaking_tt", "C1 peaking time (ns)", "950-1050, tt", None),
-    ("peaking_scaled", "C1 peaking over 1 us scaled by Rf Cf", "<= 1.05", True),
     ("rf_tempco", "C2 Rf against the kit's tempco (%)", "<= 1", True),
     ("pm_open", "F7 phase margin, IN open (deg)", ">= 50", False),
     ("crossover_open", "F8 crossover, IN open (MHz), stretch", "<= 25", True),
@@ -57,8 +56,29 @@ README_ROWS = [
     ("powerup_settle", "R3 OUT 10 ms after power-up (mV)", "<= 1", True),
     ("shaper_pm", "R6 shaper op-amp phase margin (deg)", ">= 50", False),
     ("bias_start", "R7 bias outputs 50 us after the ramp (%)", "<= 2", True),
+    ("trim_code", "R9 trim code chosen, stretch", "", None),
+    ("trim_monotonic", "T2 peaking rises with the code (1 = yes)", ">= 1, tt", False),
+    ("trim_step", "T2 largest peaking step between codes (%)", "<= 3, tt", True),
+    ("trim_span_low", "T2 peaking at code -16 (ns), stretch", "tt", None),
+    ("trim_span_high", "T2 peaking at code 15 (ns), stretch", "tt", None),
+    ("trim_out_baseline", "T1 lowest OUT baseline, every code (V)", ">= 0.45, tt", False),
+    ("trim_outsh_headroom", "T1 VDD - highest OUT_SH, every code (V)", ">= 0.15, tt", False),
+    ("pins_pulldown", "R13/T5 pull-down current, pin at VDD (uA)", "<= 1", True),
+    ("pins_open_high", "R13/T5 undriven pin states read high", "0", True),
+    ("pins_open_mode", "R13 undriven pin states in test mode", "0", True),
+    ("pins_open_gain", "R13/T5 gain, pins undriven against low (%)", "<= 0.5", True),
+    ("pins_open_baseline", "R13/T5 OUT baseline, pins undriven against low (mV)", "<= 1", True),
 ]
 WORSE = {row: worse for row, _, _, worse in README_ROWS}
+
+# the trim sweep's vectors, in the order of its wrdata
+SWEEP_VECTORS = ["tpeak_ns", "gain_mv_per_fc", "out_v", "out_sh_v"]
+TRIM_CODES = range(-16, 16)
+TAU1_US, TAU2_US = 0.30, 1.10
+
+# what a sign-off run of the channel reads from the tree
+RUN_INPUTS = ["cells", "benches", "model", "rtl", "flow", "layout", "signoff", "tests/faults", "Makefile",
+              "scripts/merge_fingers.py"]
 
 
 class RunError(Exception):
@@ -97,15 +117,65 @@ def bench_figure(run, bench, corner, name, log="run.log"):
     return figures[name]
 
 
+def figure(values, row, corner):
+    if (row, corner) not in values:
+        raise RunError(f"no figure of row {row} at {corner} in the run")
+    return values[(row, corner)]
+
+
+def read_trim_sweep(path):
+    """The trim sweep's wrdata as {code: (peaking ns, gain mV/fC, OUT V, OUT_SH V)}.
+
+    Each row holds the code, then each vector behind its own copy of the code.
+    Every code from -16 to 15 must be there, in order, with finite values and a
+    positive peaking and gain.
+    """
+    if not os.path.isfile(path):
+        raise RunError(f"missing {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            try:
+                fields = [float(word) for word in line.split()]
+            except ValueError:
+                raise RunError(f"{path}:{number}: not a number")
+            if len(fields) != 2 * len(SWEEP_VECTORS) or not all(math.isfinite(field) for field in fields):
+                raise RunError(f"{path}:{number}: expected {2 * len(SWEEP_VECTORS)} finite numbers")
+            if any(fields[k] != fields[0] for k in range(2, len(fields), 2)):
+                raise RunError(f"{path}:{number}: the code columns differ")
+            rows.append(fields)
+    codes = [row[0] for row in rows]
+    if codes != [float(code) for code in TRIM_CODES]:
+        raise RunError(f"{path}: the codes are not -16 to 15 in order")
+    if any(row[1] <= 0 or row[3] <= 0 for row in rows):
+        raise RunError(f"{path}: a peaking time or gain is not positive")
+    return {int(row[0]): tuple(row[1::2]) for row in rows}
+
+
+def pole_scale(code):
+    return 1 + (0.028125 if code < 0 else 0.05) * code
+
+
 def day_of(path):
     return datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc).strftime("%Y-%m-%d")
 
 
 def run_name(run):
+    """The run's day and HEAD, marked dirty only where a file that the run reads has changed.
+
+    The documents and this generator may change after the run without voiding its commit.
+    """
     day = day_of(os.path.join(run, "spec", "values.csv"))
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                            text=True).stdout.strip() or "an unversioned tree"
-    return f"the sign-off run of {day} at commit {commit}"
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0 or not head.stdout.strip():
+        return f"the sign-off run of {day} in an unversioned tree"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *RUN_INPUTS], capture_output=True, text=True)
+    if changed.returncode != 0:
+        raise RunError(f"git status failed: {changed.stderr.strip()}")
+    dirty = "-dirty" if changed.stdout.strip() else ""
+    return f"the sign-off run of {day} at commit {head.stdout.strip()}{dirty}"
 
 
 # FORMATTING
@@ -140,8 +210,9 @@ def results_table(values):
             cells = [number(values.get((row, "tt"))), "", "", "", ""]
         else:
             cells = [number(values.get((row, c))) for c in CORNERS]
-        if any(cells):
-            lines.append(f"| {label} | {limit} | " + " | ".join(cells) + " |")
+        if not any(cells):
+            raise RunError(f"no figure of row {row} in the run")
+        lines.append(f"| {label} | {limit} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -155,16 +226,16 @@ def characteristics(run, values, models):
                     f"| {unit} | {source} |")
 
     low, typ, high = spread(values, "enc")
-    add("ENC", "250 pF, 1 us peaking", low, typ, high, "e rms", "ext. core")
+    add("ENC", "250 pF, 1 us peaking, trimmed code", low, typ, high, "e rms", "ext. core")
     enc_model = [models[c]["enc_model_e"] for c in CORNERS]
-    add("ENC, model", "250 pF, block benches at the same corner", min(enc_model),
+    add("ENC, model", "250 pF, block benches at the same corner and code", min(enc_model),
         models["tt"]["enc_model_e"], max(enc_model), "e rms", "model")
     errors = [abs(models[c]["enc_model_e"] / models[c]["enc_transistors_e"] - 1) * 100 for c in CORNERS]
     add("model against transistors, ENC", "every corner", None, errors[0], max(errors), "%", "model")
     low, typ, high = spread(values, "gain")
-    add("charge gain at OUT", "30 fC into 250 pF", low, typ, high, "mV/fC", "ext. core")
-    peaks = [bench_figure(run, "gain", c, "tpeak_ns") for c in CORNERS]
-    add("peaking time", "30 fC into 250 pF", min(peaks), peaks[0], max(peaks), "ns", "ext. core")
+    add("charge gain at OUT", "30 fC into 250 pF, trimmed code", low, typ, high, "mV/fC", "ext. core")
+    low, typ, high = spread(values, "enc_peaking")
+    add("peaking time", "30 fC into 250 pF, trimmed code", low, typ, high, "ns", "ext. core")
     low, typ, high = spread(values, "rise_250p")
     add("OUT_PA rise, 10 to 90 %", "250 pF", low, typ, high, "ns", "ext. core")
     low, typ, high = spread(values, "inl")
@@ -180,6 +251,8 @@ def characteristics(run, values, models):
     low, typ, high = spread(values, "testpulse")
     add("test-pulse prediction error", "3 to 120 fC, one calibration at 30 fC", None, typ, high, "%", "ext. core")
     add("supply power", "idle, tt", None, values[("power", "tt")], None, "mW", "ext. core")
+    low, typ, high = spread(values, "pins_pulldown")
+    add("pull-down current, TEST_EN and each TRIM pin", "pin at VDD", low, typ, high, "uA", "ext. core")
     add("input gm over -40 to 85 C", "tt, constant-gm reference", None, values[("gm_temp", "tt")], None,
         "%", "ext. core")
     add("input gm over -40 to 85 C", "tt, fixed bias current (bench)", None,
@@ -214,6 +287,56 @@ def model_table(models):
                      f"| {1e12 * preamp.cs:.1f} | {1e12 * preamp.cf:.3f} | {1e-6 * preamp.rf:.2f} "
                      f"| {1e-6 * preamp.a0 * preamp.f1:.0f} |")
     return "\n".join(lines)
+
+
+def trim_table(sweep):
+    lines = ["| code | TRIM4..TRIM0 | k | tau1 (us) | tau2 (us) | peaking at tt (ns) | gain at tt (mV/fC) |",
+             "|---|---|---|---|---|---|---|"]
+    for code in TRIM_CODES:
+        scale = pole_scale(code)
+        tpeak, gain = sweep[code][0], sweep[code][1]
+        lines.append(f"| {code} | {code & 31:05b} | {scale:.4g} | {TAU1_US * scale:.3f} | {TAU2_US * scale:.3f} "
+                     f"| {tpeak:.0f} | {gain:.3g} |")
+    return "\n".join(lines)
+
+
+def trim_sentence(values, sweep):
+    gains = [sweep[code][1] for code in TRIM_CODES]
+    rises = "rises at every step" if figure(values, "trim_monotonic", "tt") >= 1 else "does not rise at every step"
+    text = (f"At tt the peaking {rises} of the code, by at most {figure(values, 'trim_step', 'tt'):.2f} % "
+            f"a step, from {sweep[-16][0]:.0f} ns at code -16 to {sweep[15][0]:.0f} ns at code 15. "
+            f"Over all 32 codes the gain stays within {min(gains):.3g} to {max(gains):.3g} mV/fC, OUT's "
+            f"baseline at or above {figure(values, 'trim_out_baseline', 'tt'):.3f} V and the highest OUT_SH "
+            f"baseline {figure(values, 'trim_outsh_headroom', 'tt'):.3f} V below VDD (trimsweep bench).")
+    return textwrap.fill(text, 78)
+
+
+def corner_codes(values):
+    lines = ["| corner | code | k | peaking (ns) | gain (mV/fC) |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        code = figure(values, "trim_code", corner)
+        if code != round(code) or round(code) not in TRIM_CODES:
+            raise RunError(f"trim code {code} at {corner} is not a code from -16 to 15")
+        code = int(round(code))
+        lines.append(f"| {corner} | {code} | {pole_scale(code):.4g} | {figure(values, 'enc_peaking', corner):.0f} "
+                     f"| {figure(values, 'gain', corner):.3g} |")
+    return "\n".join(lines)
+
+
+def pins_sentence(values):
+    low, typ, high = spread(values, "pins_pulldown")
+    states = sum(figure(values, row, corner) for row in ("pins_open_high", "pins_open_mode") for corner in CORNERS)
+    if states == 0:
+        held = "reads low, so an undriven channel is in detector mode at code 0"
+    else:
+        held = f"does not always read low ({states:.0f} states read high or in test mode over the corners)"
+    text = (f"TEST_EN and each TRIM pin have an internal pull-down to VSS, which draws at most {high:.2f} uA "
+            f"from a pin driven to VDD ({typ:.2f} uA at tt). A pin left open, held at VDD/2 through 1 GOhm "
+            f"or released from VDD or VDD/2 {held}. With the pins undriven, the gain moves by at most "
+            f"{spread(values, 'pins_open_gain')[2]:.2g} % and the OUT baseline "
+            f"by at most {spread(values, 'pins_open_baseline')[2]:.2g} mV against the pins driven low "
+            f"(openpins bench, every corner).")
+    return textwrap.fill(text, 78)
 
 
 def pending_rows():
@@ -251,6 +374,7 @@ def core_sentence(run):
 
 def datasheet(run, values, models, name):
     tt = models["tt"]
+    sweep = read_trim_sweep(os.path.join(run, "spec", "trimsweep", "tt", "trimsweep.txt"))
     return f"""# parcel-csa datasheet
 
 <!-- written by make datasheet (scripts/datasheet.py) from the run's values; do not edit -->
@@ -258,10 +382,12 @@ def datasheet(run, values, models, name):
 parcel-csa is a charge-sensitive readout channel for one wire of a wire-plane
 detector, in SKY130 (sky130A) on one supply of 1.62 to 1.98 V. It takes 3 to
 120 fC of electrons from a detector of up to 250 pF and gives a pulse of
-about 1 us peaking into 10 pF, which falls for signal. A constant-gm reference
-biases the input pair, so the input transconductance and the loop's crossover
-follow temperature far less than with a fixed bias current. A production
-tester drives a test mode through two pins.
+1 us peaking into 10 pF, which falls for signal. A five-bit trim of the
+shaper's two poles sets the peaking, and the integrator finds its code with
+the detector connected. A constant-gm reference biases the input pair, so the
+input transconductance and the loop's crossover follow temperature far less
+than with a fixed bias current. A production tester drives a test mode
+through two pins.
 
 Every figure below comes from {name} (signoff/parcel.toml, in
 {run}), unless it says otherwise. "ext. core" marks the channel
@@ -271,17 +397,21 @@ blocks from their schematics (the sign-off tool labels such runs "schematic"),
 of rtl/test_ctrl.sv and "routed" the OpenROAD flow's routed netlist. Minimum
 and maximum are over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and
 85 C with high R and C; ff 1.98 V at -40 and 85 C with low R and C), and
-typical is tt.
+typical is tt. Every figure that depends on the shaping is taken at the trim
+code that the bench's own calibration search chose at that corner (Test mode
+and calibration).
 
 ## Block diagram
 
 ```
- TEST_EN ─► test_ctrl ─PARK, MON_EN─┐
+ TEST_EN ───[pull-down]─┬─► test_ctrl ─TR0..TR8, TC0..TC8─► shaper poles, bias_dist divider
+ TRIM4..0 ─[pull-downs]─┘         │ PARK, MON_EN
  TEST_IN ──────────┬─[nFET pull-down to VSS while PARK]
                  Cinj 100 fF
                    │
  IN ─(Cdet)────────┴─► preamp_core ─OUT_PA──► shaper ─OUT_SH─► buffer ─► OUT (10 pF)
             Cf 0.5p ∥ Rf 2M, IN to OUT_PA     PZ + CR-RC        nFET follower
+                                              trimmed poles
                   VF, VBPF ▲
                  input_filter ◄─ POR
                            ▲
@@ -296,9 +426,12 @@ typical is tt.
 | VSS | supply | ground |
 | IN | input | detector wire; electrons are signal |
 | OUT | output | shaped pulse into 10 pF, falls for signal |
-| TEST_EN | input | 1 selects test mode: TEST_IN drives Cinj, the bias monitor is steered to IMON |
+| TEST_EN | input | 1 selects test mode: TEST_IN drives Cinj, the bias monitor is steered to IMON; pulled down |
 | TEST_IN | input | tester step into the 100 fF injection capacitor; held at VSS while TEST_EN is 0 |
 | IMON | output | 1/100 of the preamplifier's tail current, into a tester held at 0.9 V |
+| TRIM4..TRIM0 | input | shaper trim code, two's complement (TRIM4 the sign), 0 nominal; pulled down |
+
+{pins_sentence(values)}
 
 ## Operating conditions
 
@@ -360,15 +493,68 @@ curve_temp_fixed benches, scripts/plot_gm_temperature.py). The constant-gm refer
 
 ## Test mode and calibration
 
+### Shaper trim
+
+TRIM4..TRIM0 set a two's-complement code c from -16 to 15, and code 0 (every
+pin low) is the nominal setting. The code scales both shaping poles by k,
+which is 1 + 0.028125 c below code 0 (down to 0.55) and 1 + 0.05 c from code 0
+up (up to 1.75). tau1 = (Rs || Rpz)(Cpz + Cx) grows with switched MIM units
+Cx, and tau2 = R2 C2 with switched segments of R2, whose switches test_ctrl
+decodes from the code. The pole-zero zero stays on Rpz Cpz = Rf Cf and C2 is
+fixed, so the peak per fC holds at every code. The shaper's DC gain
+R2/(Rs + Rpz) = 2k moves with the code, and bias_dist's VREF_SH divider, a
+copy of the shaper's resistor string switched by the same code, follows it to
+hold OUT's baseline. Part of the peaking (the preamplifier's rise at 250 pF,
+the shaper's op-amp and the output pole) does not scale with k, so the
+peaking changes by a smaller ratio than k.
+
+The table gives tau1 and tau2 as drawn (k times 0.30 and 1.10 us, which move
+with the corner's R and C), and the peaking and gain at tt from the trimsweep
+bench, a 30 fC detector pulse into 250 pF at each code.
+
+{trim_table(sweep)}
+
+{trim_sentence(values, sweep)}
+
+### Calibration
+
+The code is found in the system, with the detector connected, from the
+channel's response at OUT. The production tester cannot set it, because the
+preamplifier rises much faster with the tester's 10 pF fixture than with the
+250 pF detector. The integrator drives TRIM4..TRIM0 from a register and
+calibrates as follows:
+
+1. Set code 0 and inject 30 fC into IN with the detector connected, as a
+   detector pulse or as a test pulse through Cinj by the protocol below.
+2. Read the peaking time, from the start of the pulse to OUT's extreme.
+3. Step to the code whose k should give 1 us, taking three quarters of the
+   measured peaking per unit of k as the slope, and measure again.
+4. Take at most two secant steps on k through the two codes nearest 1 us,
+   measuring at each.
+5. Keep the code whose peaking is nearest 1 us.
+
+After every code change, wait about 1 s before the next pulse. The VREF_SH
+divider's tap moves with the code at once, but VREF_SH follows it through its
+filter, a 2.4 to 6.5 GOhm element on 30.6 pF (75 to 200 ms). The benches set
+the code before the operating point, so this settling was not simulated.
+
+Every bench whose figure depends on the shaping runs this search with a
+detector pulse. The gain bench chose these codes:
+
+{corner_codes(values)}
+
+### Test mode
+
 With TEST_EN low, PARK holds TEST_IN's end of Cinj at VSS and the monitor's
 current is steered to VSS. With TEST_EN high, the tester holds TEST_IN at 0 V,
 ramps it to its 1.2 V idle over at least 20 us, waits at least 30 us, steps it
 down by Q/100 fF (30 mV to 1.2 V) with a 10 ns edge through 50 ohm, and ramps
 it back. The fixture puts 10 pF on IN in place of the detector. One
-calibration at 30 fC gives k, the detector response over the test response;
-k times the test response then predicts the detector response from 3 to
-120 fC within {spread(values, 'testpulse')[2]:.2f} % at every corner. IMON carries 1/100 of
-the preamplifier's tail current while TEST_EN is high.
+calibration at 30 fC gives the ratio of the detector response to the test
+response, and that ratio times the test response then predicts the detector
+response from 3 to 120 fC within {spread(values, 'testpulse')[2]:.2f} % at
+every corner. IMON carries 1/100 of the preamplifier's tail current while
+TEST_EN is high.
 
 ## Power-up
 

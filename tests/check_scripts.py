@@ -4,7 +4,8 @@ noise_shares.py sorts a small netlist's noise generators into their shares,
 and must fail on a missing file or on generators that do not add up to the
 total. merge_fingers.py merges parallel fingers, written in either order, and
 must fail on a netlist with nothing to merge. Each datasheet plot script must
-draw a good data file and refuse a missing or a garbled one. Prints one line a case, then the
+draw a good data file and refuse a missing or a garbled one, and so must the
+datasheet's reader of the trim sweep. Prints one line a case, then the
 count of cases passed and failed; exits 1 if any failed.
 """
 import math
@@ -130,6 +131,41 @@ for script, rows in (("scripts/plot_pulses.py", pulse_rows()), ("scripts/plot_lo
         write(bad, short)
         cut = run(script, [bad, *extra, png])
         check(f"{name}: a data file with short rows fails", cut.returncode != 0, "exited 0")
+
+# TRIM SWEEP READER
+# The datasheet reads the trim sweep's wrdata: the code, then each of four
+# vectors behind its own copy of the code.
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet  # noqa: E402
+
+
+def sweep_rows():
+    return [[code, 1000 + 20 * code, code, 2.2, code, 0.59, code, 1.28] for code in range(-16, 16)]
+
+
+def read_sweep(path):
+    try:
+        return datasheet.read_trim_sweep(path)
+    except datasheet.RunError as error:
+        return str(error)
+
+
+with tempfile.TemporaryDirectory() as folder:
+    path = os.path.join(folder, "trimsweep.txt")
+    write(path, sweep_rows())
+    sweep = read_sweep(path)
+    check("datasheet: a good trim sweep is read", isinstance(sweep, dict) and sorted(sweep) == list(range(-16, 16))
+          and sweep[-16] == (680.0, 2.2, 0.59, 1.28), f"{sweep}")
+    check("datasheet: a missing trim sweep fails", isinstance(read_sweep(os.path.join(folder, "absent.txt")), str),
+          "read")
+    garbled = sweep_rows()
+    garbled[5][3] = float("nan")
+    write(path, garbled)
+    check("datasheet: a trim sweep with a NaN fails", isinstance(read_sweep(path), str), "read")
+    write(path, sweep_rows()[:-1])
+    check("datasheet: a trim sweep without code 15 fails", isinstance(read_sweep(path), str), "read")
+    write(path, [row[:-2] for row in sweep_rows()])
+    check("datasheet: a trim sweep with short rows fails", isinstance(read_sweep(path), str), "read")
 
 passed = sum(results)
 print(f"script checks: {passed} passed, {len(results) - passed} failed")

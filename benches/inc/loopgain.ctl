@@ -2,15 +2,22 @@
 * output node to the feedback node, + at the feedback node) and iinj (into the
 * feedback node). Needs the control variables lgout and lgfb, the two nodes.
 * Leaves pmv (degrees, at the last unity crossing) and fcv (Hz) in the current
-* plot, and the plot's T.
+* plot, and the plot's T. With the variable lg_coarse set, the sweeps run at
+* 20 points a decade from 100 kHz, below every crossover the benches meet.
+set lg_points = 40
+set lg_start = 1
+if $?lg_coarse
+  set lg_points = 20
+  set lg_start = 100k
+end
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
-ac dec 40 1 1g
+ac dec $lg_points $lg_start 1g
 let tv = -v($lgout)/v($lgfb)
 set lg_vplot = $curplot
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
-ac dec 40 1 1g
+ac dec $lg_points $lg_start 1g
 let ia = i(vinj)
 let ti = ia/(1 - ia)
 let tvv = {$lg_vplot}.tv

@@ -2,14 +2,22 @@
 * The code that brings the peaking time to 1 us with 250 pF at IN, as the
 * channel's calibration finds it from OUT: a short detector transient at a
 * start code, one at the code that a slope estimate gives, then secant steps
-* on the pole scale k, which the peaking follows nearly linearly. Codes below 0 step k by 0.028125,
-* codes from 0 up by 0.05 (the shaper's A and B segments). Needs chan (for
+* on the pole scale k, which the peaking follows nearly linearly. Codes below
+* 0 step k by 0.028125, codes from 0 up by 0.05 (the shaper's A and B
+* segments). Needs chan (for
 * inc/tempco.ctl), the detector capacitor cdet, itrim and the TRIM pins of
-* inc/fixture.inc. Optional: trim_start, the start code (default 0), and
+* inc/fixture.inc; it restores cdet and turns itrim off when it ends.
+* Optional: trim_start, the start code (default 0), and
 * trim_slope, the peaking's slope in ns per unit of k from an earlier search
-* of the same run, which places the second code. Leaves the circuit reset at
-* the chosen code, the control variables trim_code and trim_slope_found, and
+* of the same run, which places the second code. Leaves the channel at the
+* chosen code, the control variables trim_code, trim_gain (the response per
+* fC of the chosen code's search transient, mV/fC) and trim_slope_found, and
 * prints trim_code and trim_search_ns (the peaking its search transient gave).
+.include tempco.ctl
+let ts_cdet = @cdet[capacitance]
+set ts_cdetv = $&ts_cdet
+alter cdet = 250p
+alter @itrim[pulse] = [ 0 3u 0.2u 1n 1n 9n 100u ]
 if $?trim_start
   set ts_code = $trim_start
 else
@@ -21,6 +29,7 @@ set ts_runs = 0
 .include trim_eval.ctl
 set ts_c0 = $ts_code
 set ts_t0 = $ts_tp
+set ts_g0 = $ts_g
 
 * SECOND CODE
 * From the known slope, else from three quarters of the start's peaking per
@@ -38,6 +47,7 @@ let ts_c = ts_c - (ts_c - 15)*(ts_c gt 15) - (ts_c + 16)*(ts_c lt -16)
 set ts_more = 1
 set ts_c1 = $ts_c0
 set ts_t1 = $ts_t0
+set ts_g1 = $ts_g0
 if ts_c eq $ts_c0
   set ts_more = 0
 else
@@ -45,6 +55,7 @@ else
   .include trim_eval.ctl
   set ts_c1 = $ts_code
   set ts_t1 = $ts_tp
+  set ts_g1 = $ts_g
 end
 
 * SECANT STEPS, at most two
@@ -72,9 +83,11 @@ repeat 2
       if ts_e0 gt ts_e1
         set ts_c0 = $ts_code
         set ts_t0 = $ts_tp
+        set ts_g0 = $ts_g
       else
         set ts_c1 = $ts_code
         set ts_t1 = $ts_tp
+        set ts_g1 = $ts_g
       end
     end
   end
@@ -86,11 +99,14 @@ let ts_e1 = abs($ts_t1 - 1000)
 if ts_e0 le ts_e1
   set trim_code = $ts_c0
   set ts_tp = $ts_t0
+  set trim_gain = $ts_g0
 else
   set trim_code = $ts_c1
   set ts_tp = $ts_t1
+  set trim_gain = $ts_g1
 end
-alterparam trim_pulse = 0
+alter @itrim[pulse] = [ 0 0 0.2u 1n 1n 9n 100u ]
+alter cdet = $ts_cdetv
 .include trim_code.ctl
 if $ts_c1 ne $ts_c0
   let ts_ka = 1 + $ts_c0*(0.028125*($ts_c0 lt 0) + 0.05*($ts_c0 ge 0))

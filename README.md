@@ -8,7 +8,22 @@ pole-zero-cancelled CR-RC shaper gives a pulse of 1 us peaking, and a source
 follower drives 10 pF. OUT falls for signal. A constant-gm reference biases the
 input pair, so its gm, and with it the loop's crossover, holds over
 temperature. A production tester drives the test mode through two pins,
-TEST_EN and TEST_IN, into a 100 fF injection capacitor.
+TEST_EN and TEST_IN, into a 100 fF injection capacitor. Five pins,
+TRIM4..TRIM0, set the shaper's trim. TEST_EN and every TRIM pin have a weak
+pull-down inside the channel (ten long nFETs in series, gates on VDD), so an
+undriven channel is in detector mode at code 0.
+
+The shaping poles are products of poly resistors and MIM capacitors, so
+untrimmed they move with the corner's R and C, and the peaking with them. The
+trim scales both poles by k, from 0.55 to 1.75 of nominal, with the code c of
+TRIM4..TRIM0 in two's complement (k = 1 + 0.028125 c below code 0, 1 + 0.05 c
+from 0 up). test_ctrl decodes the code into switches of R2's segments and of
+MIM units on the shaper's input node. The pole-zero zero stays on Rf Cf and C2
+is fixed, so the peak per fC holds. bias_dist's VREF_SH divider is switched by
+the same code, so OUT's baseline holds too. The code is found in the system
+with the detector connected, from the peaking of a 30 fC pulse at OUT, and
+every bench whose figure depends on the shaping runs the same search
+(`benches/inc/trim_search.ctl`).
 
 The preamplifier core is drawn (`layout/preamp_core.py`) and every bench of the
 channel simulates it from its extraction. The other blocks are simulated from
@@ -18,13 +33,14 @@ each corner, reproduces the transistors' ENC. The test logic is SystemVerilog
 the one the channel's benches simulate. The datasheet is doc/datasheet.md.
 
 ```
- TEST_EN ─► test_ctrl ─PARK, MON_EN─┐
+ TEST_EN ───[pull-down]─┬─► test_ctrl ─TR0..TR8, TC0..TC8─► shaper poles, bias_dist divider
+ TRIM4..0 ─[pull-downs]─┘         │ PARK, MON_EN
  TEST_IN ──────────┬─[nFET pull-down to VSS while PARK]
                  Cinj 100 fF (bottom plate on TEST_IN)
                    │
  IN ─(250 pF)──────┴─► preamp_core ─OUT_PA──┬──► shaper ─OUT_SH─► buffer ─► OUT (10 pF)
             Cf 0.5p ∥ Rf 2M between IN and FB│   PZ + CR-RC        nFET follower
-                          FB ◄───────────────┘   (inverting, G=2)  body to source
+                          FB ◄───────────────┘   (inverting, G=2k) body to source
                   VF, VBPF ▲
                  input_filter ◄─ POR (power-on bypass of the filters)
                            ▲
@@ -42,9 +58,15 @@ parallel fingers merged, `make extract`) and the other blocks from their
 schematics; signoff labels such mixed runs "schematic". Every bench restores
 res_xhigh_po's temperature coefficient. Where a row has several values at a
 corner (two detector capacitances, 40 mismatch samples) the worst is shown.
-Rows marked F, C and R are the project's own, from the review table
-(doc/design_review.rst). The logic and flow rows run once. The datasheet
-(doc/datasheet.md) has the electrical characteristics and the curves.
+Rows marked F, C, R and T are the project's own, from the review table
+(doc/design_review.rst). The logic and flow rows run once, and the trim sweep
+at tt only. Every row that depends on the shaping is taken at the code that
+its bench's own search chose. The peaking rows of C1 (peaking_tt, and
+peaking_scaled, which asked for 1 us scaled by the corner's Rf Cf) are
+withdrawn (R10), and the locked row enc_peaking holds the trimmed peaking
+within 950 to 1050 ns at every corner. The datasheet (doc/datasheet.md) has
+the electrical characteristics, the trim's code table, the calibration and the
+curves.
 
 <!-- results: written by make datasheet (scripts/datasheet.py); do not edit -->
 From the sign-off run of 2026-12-22 at commit 009be7c (signoff/parcel.toml), with the preamplifier core
@@ -97,10 +119,13 @@ Misses and open items stand in signoff/pending, which CI prints.
 
 ## Departures from the plan
 
-- The shaper's DC gain R2/(Rs+Rpz) is 2 and its poles are 0.30 and 1.10 us,
-  which give 1 us peaking at tt with the preamplifier's real response at
-  250 pF. bias_dist's divider is 2:1 to match (3 VREF_SH - 2 VREF_PA = Vt).
-- Rs and R2 are res_xhigh_po like Rpz, so the gain and the poles track Rf Cf.
+- At code 0 the shaper's DC gain R2/(Rs+Rpz) is 2 and its poles are 0.30 and
+  1.10 us. bias_dist's divider is a copy of the shaper's string at eight
+  times its resistance, switched by the same code, so its tap sits at
+  1/(1 + G) for OUT_SH's baseline at every code.
+- R2 is res_xhigh_po like Rpz, so tau2 tracks Rf Cf. Rs comes first (OUT_PA
+  to the trim node) and is res_high_po: a res_xhigh_po this short on OUT_PA
+  gave a false operating point.
 - The VF and VBP filters are their own leaf, input_filter, beside the drawn
   core. bias_dist makes POR, which bypasses the VF and VREF_SH filters for the
   first 2.3 to 3.3 ms after the reference starts.
@@ -116,6 +141,7 @@ Misses and open items stand in signoff/pending, which CI prints.
     make typical        # whole channel, 30 fC hit, tt, 27 C, 1.8 V: figures and doc/typical.png
     make corners        # every bench at tt, ss and ff, 1.62 to 1.98 V, -40 to 85 C
     make mc VDD=1.62    # fixed-seed mismatch, 40 samples, at the slow corners
+    make trimsweep      # peaking, gain and levels at every trim code, tt
     make layout         # draw the core, then its DRC, LVS, extraction and phase margin
     make layout-png     # doc/preamp_core_layout.png from the drawn core
     make model          # fit the noise model at every corner, compare it with the transistors
@@ -139,11 +165,11 @@ klayout (the make targets install the Python packages by pip).
 
 | path | contents |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE: `cgm_ref`, `bias_dist` (with the power-on timer), `input_filter` (the VF and VBP filters and their bypass), `preamp_core`, `shaper`, `buffer`; `test_ctrl.spice` is the routed netlist that `make flow` writes; `parcel_channel.spice` only wires them |
+| `cells/` | one block a file, hand-written SPICE: `cgm_ref`, `bias_dist` (with the power-on timer and the trimmed VREF_SH divider), `input_filter` (the VF and VBP filters and their bypass), `preamp_core`, `shaper` (with its trim), `buffer`, `pulldown` (one for each digital pin); `test_ctrl.spice` is the routed netlist that `make flow` writes; `parcel_channel.spice` only wires them |
 | `layout/` | `preamp_core.py` draws the core with klayout.db; `plot_layout.py` draws its picture |
-| `benches/` | plain ngspice decks, one per figure; `inc/` holds the fixture, pulse trains, the loop-gain probe and the temperature-coefficient restore; `model/` the model's block benches; `curve_*.sp` the datasheet's curves; `noise_shares.py` sorts the ENC by block and by device |
+| `benches/` | plain ngspice decks, one per figure; `inc/` holds the fixture, pulse trains, the loop-gain probe, the trim search and the temperature-coefficient restore; `model/` the model's block benches; `curve_*.sp` the datasheet's curves; `noise_shares.py` sorts the ENC by block and by device |
 | `model/` | the noise model (`channel.py`, its equations), its fits (`fit.py`), its bench (`bench.py`), `report.py` and `sweep.py` |
-| `rtl/` | `test_ctrl.sv`, its self-checking bench and the bench's runner |
+| `rtl/` | `test_ctrl.sv` (test mode and the trim decode), its self-checking bench and the bench's runner |
 | `flow/` | the stock OpenROAD flow's configuration, constraints, report and SPICE writer for test_ctrl |
 | `scripts/` | plots, the datasheet writer, the finger merger and the checks of the benches' replicas and wiring |
 | `signoff/` | `parcel.toml` (the channel, kind models) and `preamp_core.toml` (the drawn core, kind analog), each including its locked limits; `pending` |

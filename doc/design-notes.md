@@ -131,9 +131,59 @@ Three attempts:
   950 ns of the tt row, and ENC at ff_hot rose to 3395 e.
 
 We kept the first cut's shaper and Cc 4.9 pF, which give 74 deg with IN open.
-The row stays in signoff/pending as a miss. Meeting it needs b under about
-190 ns, which leaves the preamplifier about 100 ns at 250 pF, and that is a
-crossover with IN open near 45 MHz.
+Meeting the row needs b under about 190 ns, which leaves the preamplifier
+about 100 ns at 250 pF, and that is a crossover with IN open near 45 MHz.
+The row was later withdrawn (review table, R10): it asked the fast, hot corner
+for a shorter peaking than 1 us, and the trim below holds every corner at 1 us.
+
+## Shaper trim
+
+The shaper's two poles are scaled by k from 0.55 to 1.75 by TRIM4..TRIM0, and
+every bench that depends on the shaping finds its own code. The figures here
+come from `signoff sim` of one bench at one corner (schematic blocks, core
+extracted) and from scratch decks with ideal scaling of the poles.
+
+- **Trimming the poles at a fixed DC gain moves the gain as 1/k.** The
+  output pulse's area is G times that of OUT_PA's, so a wider pulse of the
+  same height needs G proportional to k. We kept C2 fixed, which holds the
+  peak, and trimmed R2, so G = 2k moves OUT_SH's baseline. Fix: bias_dist's
+  divider became an eight-times copy of the shaper's string, switched by the
+  same code, so the VREF_SH tap follows 1/(1 + G).
+- **Scaling both poles by the same k at tt gave 767 to 1350 ns for k of 0.6 to
+  1.7, while tau2 alone gave only 880 to 1130 ns** (gain, ideal scaling). The
+  corners need 0.61 (ss_cold) to 1.6 (ff_hot), so both poles are trimmed.
+- **The trim capacitors on X cut the preamplifier's phase margin.** With Rpz
+  || Cpz first, Cx sat in series with Cpz on OUT_PA, a load of up to 13 pF at
+  the loop's crossover: the IN-open margin fell from 76 to 56 deg at tt, and
+  to 48 deg at ff_hot with k = 1.75 (loop, ideal scaling). Fix: Rs first, so
+  OUT_PA sees a resistor there (76.5 deg at tt, 74.0 deg at ff_hot, k = 1.75).
+  The transfer is the same, with the zero on Rpz Cpz and the pole at
+  (Rs || Rpz)(Cpz + Cx).
+- **An nFET switch across an R2 segment does not conduct above about 0.9 V at
+  ss -40 C, 1.62 V.** The string runs from SUM (0.47 to 0.68 V) up to OUT_SH
+  near 1.2 V. Fix: the segments sit next to SUM, and the corners that need the
+  high codes (long R2, high nodes) are the fast ones at 1.98 V.
+- **A false operating point with the body of Rs at +-25 V** (gain at ss_hot,
+  noise at ff_hot). Dynamic gmin stepping failed and true gmin stepping, then
+  source stepping too, landed on it. Cause: res_xhigh_po's voltage coefficient
+  turns its body's resistance negative above about 7 V per um of length, and
+  Rs (6.6 um) sat on OUT_PA with no clamp. Fix: Rs is a res_high_po, a plain
+  resistor in the kit's model; every channel bench goes straight to source
+  stepping.
+- **The same with the body of Rpz at 207 V**, once in the 32-code sweep at tt
+  (code -5, after code -6). Fix: a nodeset on X and SUM in the shaper, which
+  kept the whole sweep on the real operating point.
+- **The trim sweep's steps alternated between 1.0 and 3.0 %** (trimsweep, tt,
+  3.0077 % against the 3 % row). Cause: the peaking was read where OUT
+  crossed its minimum plus 1 uV, which falls on the 10 ns time grid. Fix: the
+  peaking is where OUT's slope crosses zero, interpolated between points
+  (largest step 2.84 %).
+- **The mismatch bench took about three minutes a sample** with a full search
+  in each of its two states. Fix: the sample's search starts from the
+  mismatch-free code with the slope that search found, and every search's
+  second code comes from a slope estimate (three quarters of the peaking per
+  unit of k), which lands within a code or two. The state transient was
+  shortened from 15 to 5.5 us.
 
 ## Bias filters and power-up
 
