@@ -12,6 +12,8 @@ cdet IN VSS 250p
 .control
 set chan = xch.xo
 set ts_runs = 0
+.include inc/tempco.ctl
+alter @itrim[pulse] = [ 0 3u 0.2u 1n 1n 9n 100u ]
 
 * RESULTS
 * kept in the const plot, which outlives each transient's plot

@@ -4,11 +4,18 @@ Design review table
 The plan was reviewed before the first cut (F1 to F15), its specification was
 read a second time (C1, C2), the first cut was reviewed once it stood at tt
 (R1 to R8), and the model, the test logic and the datasheet's curves were
-read once built (S1 to S3). Each case below names the test or run that covers it. Unless a
-line says otherwise, its figures come from ``make test`` (the sign-off runs of
-``signoff/preamp_core.toml`` and ``signoff/parcel.toml``) with the preamplifier
-core extracted from its layout and every other block from its schematic, over
-the five corners, with res_xhigh_po's temperature coefficient restored.
+read once built (S1 to S3). The complete channel was reviewed once it met its
+rows (R9 onwards), and the trim that it asked for was reviewed before it was
+built (T1 to T5). Of the complete channel's findings, R9, R10 and R13 are
+built and listed here; R11, R12, R14 and R15 are not built yet.
+
+Each case below names the test or run that covers it. Unless a line says
+otherwise, its figures come from the sign-off run at commit 18b7a55 of
+``signoff/parcel.toml``, which ended SIGNOFF FAIL, with the preamplifier core
+extracted from its layout and every other block from its schematic, over the
+five corners, with res_xhigh_po's temperature coefficient restored. The drawn
+core's own sign-off run (``signoff/preamp_core.toml``) was not repeated for
+it; the core has not changed since commit 3253764.
 
 Severity: high is a product that fails its specification or its users, medium
 is a figure that could move past its limit unseen, low is a matter of method.
@@ -30,7 +37,8 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - port FB; the probe sits between OUT_PA and FB only, whole channel in
        place
      - loop (channel), core_loop (drawn core), mc
-     - met; PM channel 71.1 to 81.5 deg; core alone 68.0 deg at worst
+     - met; PM channel 71.0 to 81.3 deg; core alone 68.0 deg at worst (the
+       core's own run)
    * - F2
      - OUT's polarity was wrong, so the rows read the wrong edge
      - high
@@ -42,7 +50,7 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - high
      - nFET follower with its body on its source
      - baseline, headroom
-     - met; lowest OUT baseline 0.524 V (ss_cold)
+     - met; lowest OUT baseline 0.543 V (ss_cold)
    * - F4
      - pfet_01v8 left little headroom, and stage 2 squeezed the sinks
      - high
@@ -54,32 +62,32 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - medium
      - filtered VF; share printed by the noise bench
      - noise (vref_noise row, 300 e)
-     - met; 231 to 259 e (row 300 e)
+     - met; 238 to 268 e (row 300 e)
    * - F6
      - the ENC budget was optimistic
      - high
      - re-budgeted, then the pair, tail, sinks and mirror reworked
        (design notes)
      - noise
-     - met; ENC 2210 to 3291 e, 2740 e at tt
+     - met; ENC 2231 to 3273 e, 2737 e at tt, each at its own trim code
    * - F7
      - an open input is the loop's worst feedback factor
      - high
      - PM with IN open as a project row
      - loop at 1 pF
-     - met; 73.4 to 78.5 deg
+     - met; 73.8 to 78.5 deg
    * - F8
      - crossover and rise time could not both hold over the corners
      - medium
      - crossover budget with IN open, rise row at 250 pF
      - loop
-     - met; rise 246 to 351 ns
+     - met; rise 254 to 356 ns
    * - F9
      - the injection gate did not conduct mid-range
      - high
      - Cinj's bottom plate on TEST_IN, a pull-down while parked
      - testpulse
-     - met; 0.04 to 0.19 %
+     - met; 0.04 to 0.17 %
    * - F10
      - every mode change injected full scale
      - high
@@ -108,8 +116,8 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - the pole-zero network degenerates at equal poles
      - medium
      - unequal poles, Rpz Cpz on Rf Cf in the same device types
-     - gain (undershoot, peaking rows)
-     - met; undershoot 0.0003 % at most
+     - gain (undershoot row)
+     - met; undershoot 0.16 % at most (ss_cold, code -13)
    * - F15
      - res_xhigh_po's body is noiseless in ngspice
      - high
@@ -117,23 +125,24 @@ is a figure that could move past its limit unseen, low is a matter of method.
        the model adds Rf's and the shaper's 4kT/R from replicas with the
        kit's tempco
      - noise, model, ``make replica-check``
-     - met; Rf's added share 365 to 517 e
+     - met; Rf's added share 339 to 550 e
    * - C1
      - no row read the peaking time, so a slower shaper passed the ENC row
      - high
      - peaking rows: tt within 1 us +- 5 %, every corner at most 5 % above
        1 us scaled by Rf Cf
      - gain (tpeak_ns, tpeak_scaled)
-     - tt met; ff_hot missed after three attempts, 1.178 (pending)
+     - withdrawn (R10); the peaking is now the locked row enc_peaking, held
+       by the trim (R9)
    * - C2
      - the benches dropped res_xhigh_po's temperature coefficient, so the gain
        row could pass while silicon fails
      - high
      - tc1 and tc2 restored in every bench, by name on each device (Rf by its
-       extracted name), dtemp 2 for the card's 25 C; Rs and R2 are
-       res_xhigh_po like Rpz
+       extracted name), dtemp 2 for the card's 25 C; R2 is res_xhigh_po like
+       Rpz, and Rs a res_high_po since the trim
      - rftemp (Rf against the kit at -40, 27, 85 C), every bench
-     - met; Rf within 0.003 % of the kit
+     - met; Rf within 0.002 % of the kit
    * - R1
      - VF hung on 0.2 TOhm behind an n-well junction: a pA leak moved it by
        263 mV at ss_hot
@@ -156,7 +165,7 @@ is a figure that could move past its limit unseen, low is a matter of method.
        finding is that the timer does not re-arm on a short supply dip
        (pending, por-rearm)
      - powerup (OUT within 1 mV 10 ms after a 10 us ramp, two time steps)
-     - met; 0.03 to 0.07 mV
+     - met; 0.05 to 0.09 mV
    * - R4
      - the second reading's case C2 holds
      - high
@@ -175,13 +184,14 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - medium
      - loop broken between OUT_SH and FB_SH, whole channel in place
      - shaper_loop (row 50 deg)
-     - met; 78.9 to 89.5 deg
+     - met; 70.8 to 86.6 deg
    * - R7
      - the self-biased bias generators were not shown to start
      - medium
      - every bias output read 50 us after the ramp
      - startup (row 2 %)
-     - met; 1.23 % at most (VREF_SH, ss_hot)
+     - missed at ss_hot since the trim: VREF_SH 2.11 % off (row 2 %), the
+       other corners 1.05 % at most
    * - R8
      - cells opened with summaries, comments were prose, docs/ and a
        configuration named people
@@ -198,14 +208,15 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - none in the circuit; the datasheet states what the reference buys
        (a steady gm and crossover) and not a margin it does not show
      - curve_temp, curve_temp_fixed (stretch rows at tt)
-     - shown; gm spread 9.1 % against 27.1 %, worst PM 72.7 against 71.8 deg
+     - shown; gm spread 9.5 % against 27.4 %, worst PM 72.1 against 71.2 deg
    * - S2
      - TEST_EN has no defined level while the tester leaves it undriven, so
        PARK and MON_EN are unknown then
      - low
-     - none in the IP; a pull-down belongs to the pad ring
-     - logic (the reset test counts X only once the pin is driven)
-     - listed in signoff/pending
+     - first none, as a pull-down was taken to belong to the pad ring; the
+       channel now has its own (R13)
+     - logic (the reset test starts with every pin undriven), openpins
+     - closed by R13
    * - S3
      - the model's series noise could have been referred to the loop's
        capacitance, which sees only part of the pair's Cgs
@@ -215,3 +226,110 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - model (cs_pf, cin_pf); tests/check_model.py recovers Cs from spectra
        of known parameters
      - met; Cs and Cin within 0.7 pF of each other at every corner
+   * - R9
+     - ENC was not taken at 1 us peaking: untrimmed, the peaking was 988 ns at
+       tt, 1306 ns at ss_cold, 1139 ns at ss_hot, 841 ns at ff_cold and
+       770 ns at ff_hot, as every shaping time constant was a poly resistor
+       and MIM product; moved to 1 us through the model, ENC at ss_hot was
+       3298 e
+     - high
+     - a five-bit trim of both shaper poles (TRIM4..TRIM0, k 0.55 to 1.75),
+       the zero kept on Rf Cf; every bench that depends on the shaping finds
+       its own code from OUT with 250 pF at IN; the locked row enc_peaking
+     - enc_peaking (gain.tpeak_ns, 950 to 1050 ns, every corner), trim_code
+     - missed at ss_hot, not yet in signoff/pending: 989 to 1004 ns at four
+       corners (codes tt 0, ss_cold -13, ff_cold 9, ff_hot 10), 1162 ns at
+       ss_hot (code -4). There the gain and linearity benches' search met
+       false operating points at codes -10 and -11 (OUT at 0.5 uV, nodes of
+       R2's string at +16 and -15 V), took them for peaking times of 539 and
+       518 ns, and kept code -4; the noise, testpulse and loop benches found
+       code -11 on the real operating point (1009 ns). ENC 2231 to 3273 e
+   * - R10
+     - the project row peaking_scaled pushed the wrong way: its limit,
+       1.05 times 1 us times the corner's R C factor, asked ff_hot for 687 ns
+       or less and passed 1306 ns at ss_cold, the slow shaper it was meant to
+       stop
+     - medium
+     - peaking_tt and peaking_scaled withdrawn with their out_of_reach
+       records; enc_peaking in their place. The three attempts stay in
+       doc/peaking/ as a record, which no row reads
+     - read; enc_peaking (R9)
+     - withdrawn
+   * - R13
+     - TEST_EN had no defined state when undriven: at VDD/2 through 1 GOhm
+       the logic read test mode (PARK low, 13 uA into IMON), and open, the
+       mode was the node's starting value
+     - high
+     - a pull-down on TEST_EN inside the channel (pulldown: ten nFETs of
+       0.5/20 um in series, gates on VDD), at most 1 uA at 1.98 V
+     - openpins (pins open, at VDD/2 through 1 GOhm, released from VDD and
+       VDD/2: pins_pulldown, pins_open_high, pins_open_mode, pins_open_gain,
+       pins_open_baseline); logic_reset with the pins undriven
+     - missed at ss_hot, not yet in signoff/pending: pull-down 0.19 to
+       0.67 uA (0.34 uA at tt); no undriven state read high or in test mode;
+       OUT baseline within 0.34 mV of the driven case; gain within 0.54 %,
+       over the 0.5 % row at ss_hot (0.43 % at ss_cold); logic_reset 0
+   * - T1
+     - the trim moved the gain or the baseline: with the zero on Rf Cf and G
+       fixed, a pole scale k changes the peak by about 1/k (+29 % at ss_cold
+       on a 0.7 stop, -22 % at ff_hot on 1.4); trimming Rs and R2 instead
+       moves G to 1.58 at ss_cold and OUT's baseline to 0.38 V
+     - high
+     - C2 fixed and R2 trimmed, so G = 2k; bias_dist's VREF_SH divider an
+       eight-times copy of the shaper's string, switched by the same code.
+       The VREF_SH bypass is not re-engaged on a code change; the datasheet
+       asks the integrator to wait about 1 s
+     - gain rows and baseline rows at the trimmed code, every corner;
+       trimsweep at tt (trim_out_baseline, trim_outsh_headroom)
+     - missed: gain spread 25.2 % (goal 20 %), from 2.80 mV/fC at ff_cold
+       (code 9; 2.50 untrimmed in the run at 009be7c) against 2.23 at tt;
+       1.90 at ss_hot, at the wrong code (R9). OUT baseline at least 0.543 V
+       and OUT_SH at least 0.344 V below VDD at the trimmed codes; the sweep
+       over every code was not measured (T2)
+   * - T2
+     - range and code width fell short: about 360 ns of the peaking does not
+       scale with the poles, so ff_hot needs k of 1.56 and reached 935 ns on
+       a 1.4 stop; 0.7 to 1.4 in 4 % steps needs 19 codes, TRIM[3:0] had 16
+     - high
+     - k from 0.55 to 1.75 in steps of 0.028125 below code 0 and 0.05 above,
+       TRIM4..TRIM0, peaking steps of at most 3 %
+     - enc_peaking at every corner; trimsweep at tt (trim_monotonic,
+       trim_step, trim_span_low, trim_span_high); planted fault
+       shaper_trim_swap must fail trim_monotonic
+     - open: the chosen codes (-13 to 10) lie inside the range. The trim
+       sweep at this commit ran its 32 transients without a detector pulse
+       (its step leaves the pulse to the search, which the sweep does not
+       include), ngspice failed on its measures, and the sign-off tool left
+       its six rows not measured, so the planted fault could catch nothing
+   * - T3
+     - the tester's 10 pF fixture calibrates another pulse: at 10 pF the
+       preamplifier's rise is 110 to 270 ns shorter than at 250 pF, so a
+       search for 1 us there leaves the detector pulse at 1.11 to 1.27 us
+     - high
+     - the code is found in the system with the detector connected, from
+       OUT; the datasheet's calibration says so
+     - every search sets 250 pF at IN for its transients and restores the
+       bench's capacitance after (read in the trim search)
+     - done (read); the loop bench with 1 pF and 10 pF at IN chose the same
+       code as with 250 pF at every corner
+   * - T4
+     - a full protocol search in every bench overran CI: 35 to 105 s a
+       search, and 160 searches for mismatch alone
+     - medium
+     - a two-pulse secant on short detector transients; a mismatch sample
+       starts from its own run's nominal code and slope; coarse loop-gain
+       sweeps in the mismatch bench
+     - CI under 30 min
+     - missed: this run of ``signoff/parcel.toml`` alone took about 42 min
+       from its start to its report (spec check 2221 s), on a machine shared
+       with other runs; the whole CI run was not timed. The gain bench's
+       searches took 1 to 4 transients
+   * - T5
+     - TRIM had no state when undriven: before the register drives it the
+       code floats, with up to 1/k of gain error, switch gates at mid-rail
+       and crowbar current against the 0.14 mW left in the power row
+     - high
+     - a pull-down on each TRIM pin, as on TEST_EN (R13)
+     - logic_reset with TRIM at z; openpins
+     - as R13 (missed at ss_hot on pins_open_gain); logic_reset 0; supply
+       power 3.86 mW at tt with the pull-downs in place (row 4 mW)

@@ -9,7 +9,8 @@ from spice import BenchError
 import numpy as np  # noqa: E402  (after channel, which keeps BLAS to one thread)
 from scipy import optimize  # noqa: E402
 
-PEAKING_US = [0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0]
+# From 0.35 us: with the trim's fixed preamplifier, 500 pF cannot peak under 0.28 us at tt.
+PEAKING_US = [0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0]
 CDET_PF = [10, 20, 50, 100, 150, 250, 350, 500]
 SWEEP_CDET_PF = [10, 100, 250, 500]     # the peaking sweep's curves
 

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import textwrap
+import tomllib
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
@@ -71,10 +72,14 @@ README_ROWS = [
 ]
 WORSE = {row: worse for row, _, _, worse in README_ROWS}
 
+# rows whose figures are codes or counts
+COUNTED_ROWS = {"trim_code", "trim_monotonic", "pins_open_high", "pins_open_mode"}
+
 # the trim sweep's vectors, in the order of its wrdata
 SWEEP_VECTORS = ["tpeak_ns", "gain_mv_per_fc", "out_v", "out_sh_v"]
 TRIM_CODES = range(-16, 16)
 TAU1_US, TAU2_US = 0.30, 1.10
+LIMITS = "signoff/parcel.limits.toml"
 
 # what a sign-off run of the channel reads from the tree
 RUN_INPUTS = ["cells", "benches", "model", "rtl", "flow", "layout", "signoff", "tests/faults", "Makefile",
@@ -202,14 +207,19 @@ def spread(values, row):
     return min(found), values.get((row, "tt")), max(found)
 
 
+def count(value):
+    return "" if value is None else f"{value:.0f}"
+
+
 def results_table(values):
     lines = ["| row | limit | " + " | ".join(CORNERS) + " |",
              "|---|---|" + "---|" * len(CORNERS)]
     for row, label, limit, _ in README_ROWS:
+        shown = count if row in COUNTED_ROWS else number
         if row.startswith("logic") or row.startswith("flow"):
-            cells = [number(values.get((row, "tt"))), "", "", "", ""]
+            cells = [shown(values.get((row, "tt"))), "", "", "", ""]
         else:
-            cells = [number(values.get((row, c))) for c in CORNERS]
+            cells = [shown(values.get((row, c))) for c in CORNERS]
         if not any(cells):
             raise RunError(f"no figure of row {row} in the run")
         lines.append(f"| {label} | {limit} | " + " | ".join(cells) + " |")
@@ -309,6 +319,23 @@ def trim_sentence(values, sweep):
             f"baseline at or above {figure(values, 'trim_out_baseline', 'tt'):.3f} V and the highest OUT_SH "
             f"baseline {figure(values, 'trim_outsh_headroom', 'tt'):.3f} V below VDD (trimsweep bench).")
     return textwrap.fill(text, 78)
+
+
+def locked_limits(row):
+    with open(LIMITS, "rb") as handle:
+        specs = tomllib.load(handle).get("spec", [])
+    found = [spec for spec in specs if spec.get("name") == row]
+    if not found or "min" not in found[0] or "max" not in found[0]:
+        raise RunError(f"{LIMITS} gives no min and max for {row}")
+    return found[0]["min"], found[0]["max"]
+
+
+def peaking_sentence(values):
+    low, high = locked_limits("enc_peaking")
+    outside = [corner for corner in CORNERS if not low <= figure(values, "enc_peaking", corner) <= high]
+    if not outside:
+        return f"Every corner's peaking lies within the enc_peaking row's {low} to {high} ns."
+    return f"At {', '.join(outside)} the gain bench's search ended outside the enc_peaking row's {low} to {high} ns."
 
 
 def corner_codes(values):
@@ -543,6 +570,8 @@ detector pulse. The gain bench chose these codes:
 
 {corner_codes(values)}
 
+{textwrap.fill(peaking_sentence(values), 78)}
+
 ### Test mode
 
 With TEST_EN low, PARK holds TEST_IN's end of Cinj at VSS and the monitor's
@@ -586,7 +615,7 @@ def main(run, sheet_path, readme_path):
         name = run_name(run)
         sheet = datasheet(run, values, models, name)
         table = results_table(values)
-    except (RunError, BenchError, KeyError, json.JSONDecodeError) as error:
+    except (RunError, BenchError, KeyError, OSError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 

@@ -6,7 +6,7 @@
 * 0 step k by 0.028125, codes from 0 up by 0.05 (the shaper's A and B
 * segments). Needs chan (for
 * inc/tempco.ctl), the detector capacitor cdet, itrim and the TRIM pins of
-* inc/fixture.inc; it restores cdet and turns itrim off when it ends.
+* inc/fixture.inc; its reset at the end restores cdet and turns itrim off.
 * Optional: trim_start, the start code (default 0), and
 * trim_slope, the peaking's slope in ns per unit of k from an earlier search
 * of the same run, which places the second code. Leaves the channel at the
@@ -14,8 +14,6 @@
 * fC of the chosen code's search transient, mV/fC) and trim_slope_found, and
 * prints trim_code and trim_search_ns (the peaking its search transient gave).
 .include tempco.ctl
-let ts_cdet = @cdet[capacitance]
-set ts_cdetv = $&ts_cdet
 alter cdet = 250p
 alter @itrim[pulse] = [ 0 3u 0.2u 1n 1n 9n 100u ]
 if $?trim_start
@@ -105,8 +103,11 @@ else
   set ts_tp = $ts_t1
   set trim_gain = $ts_g1
 end
-alter @itrim[pulse] = [ 0 0 0.2u 1n 1n 9n 100u ]
-alter cdet = $ts_cdetv
+* The bench's own analyses start from a reset at the chosen code, since a
+* step's operating point can carry a false one forward. The reset also
+* restores cdet and turns itrim off.
+reset
+.include tempco.ctl
 .include trim_code.ctl
 if $ts_c1 ne $ts_c0
   let ts_ka = 1 + $ts_c0*(0.028125*($ts_c0 lt 0) + 0.05*($ts_c0 ge 0))

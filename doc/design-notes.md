@@ -177,13 +177,32 @@ extracted) and from scratch decks with ideal scaling of the poles.
   3.0077 % against the 3 % row). Cause: the peaking was read where OUT
   crossed its minimum plus 1 uV, which falls on the 10 ns time grid. Fix: the
   peaking is where OUT's slope crosses zero, interpolated between points
-  (largest step 2.84 %).
+  (largest step 2.56 %, 740 to 1363 ns over the codes).
+- **The search took false operating points for peaking times** (gain and
+  linearity at ss_hot, sign-off run at 18b7a55): from the last code's
+  operating point ngspice reached one with OUT near 0 V and R2's string at
+  +-16 V at codes -10 and -11, and the search settled on code -4 (1162 ns).
+  Fix: a step whose OUT baseline is under 0.2 V is taken again from a reset,
+  and the search ends with a reset at the chosen code (code -11, 1011 ns).
+- **The gain spread is 25 %, against 20 %** (sign-off run at 18b7a55): 2.80
+  mV/fC at ff_cold and 1.76 at ss_hot against 2.23 at tt. Holding C2 fixed
+  holds the peak only where the preamplifier's rise and the PZ network's
+  resistors scale like the poles; Rs as a res_high_po follows neither Rf nor
+  Rpz over temperature. Open in signoff/pending.
+- **The trim sweep read no response at all** once the search stopped resetting
+  the circuit. The search switches its own pulse source on by alter, and the
+  sweep, which calls the search's single step directly, did not. Fix: the
+  sweep switches it on too.
 - **The mismatch bench took about three minutes a sample** with a full search
   in each of its two states. Fix: the sample's search starts from the
   mismatch-free code with the slope that search found, and every search's
   second code comes from a slope estimate (three quarters of the peaking per
-  unit of k), which lands within a code or two. The state transient was
-  shortened from 15 to 5.5 us.
+  unit of k), which lands within a code or two. A code is set by altering the
+  pins' sources, so each step's operating point starts from the last one
+  instead of a reset. Each state takes its gain from its search's transient at
+  the chosen code, and its loop-gain sweeps run at 20 points a decade from
+  100 kHz. A sample then took 108 s on one thread (ngspice alone), of which
+  about 25 s is reading the kit's models.
 
 ## Bias filters and power-up
 
