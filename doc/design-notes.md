@@ -202,7 +202,30 @@ extracted) and from scratch decks with ideal scaling of the poles.
   instead of a reset. Each state takes its gain from its search's transient at
   the chosen code, and its loop-gain sweeps run at 20 points a decade from
   100 kHz. A sample then took 108 s on one thread (ngspice alone), of which
-  about 25 s is reading the kit's models.
+  about 25 s is reading the kit's models. After the search's retries were
+  mended, `signoff sim` of mc at ss_hot with 2 samples took 82 s of CPU, about
+  41 s a sample.
+- **The baseline bench read OUT_SH 0.12 V above VDD at ss_hot** (CI run at
+  280d463, out_sh_headroom -0.122 V). Cause: the operating points at +-10 nA
+  started from the last one, and one of them was a false solution of the
+  resistor models, with SUM at 3.4 V, R2's string at -1.1 V and OUT at 0 V. No
+  node of a circuit supplied from VSS and VDD can sit there. Fix: each leak
+  state starts from a reset at zero leak and reaches its leak in four steps.
+  A state with a node of R2's string more than 0.3 V outside the rails is
+  taken again straight from a reset (`signoff sim` at ss_hot: the -10 nA state
+  was retaken, margin 0.382 V).
+- **Why the gain spread stays** (analysis, not a run): with the pole-zero
+  matched, the current into the shaper carries the charge Q·Rf/(Rs + Rpz)
+  whatever tau1 is, and it peaks on C2 at about that charge over C2 times a
+  factor of the ratio tau1/tau2. The peak per fC therefore goes as
+  Rf/((Rs + Rpz)·C2). Trimming tau2 by R2 leaves C2, and with it the MIM
+  corner, in the gain: 1.778 and 2.231 fF/um2 against 2.00 gives +12.5 % at
+  ff and -10.4 % at ss. The corners also differ by about 14 % between -40 and
+  85 C at either process (2.01 against 1.76 mV/fC at ss, 2.80 against 2.44 at
+  ff, CI run at 280d463). Trimming tau2 by C2 instead would move the gain with
+  the R corner, and splitting the scale between R2 and C2 would cancel the
+  two corners to first order where they move together. Not built yet; the
+  temperature share still needs a run of its own.
 
 ## Bias filters and power-up
 
