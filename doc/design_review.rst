@@ -10,12 +10,12 @@ built (T1 to T5). Of the complete channel's findings, R9, R10 and R13 are
 built and listed here; R11, R12, R14 and R15 are not built yet.
 
 Each case below names the test or run that covers it. Unless a line says
-otherwise, its figures come from the sign-off run at commit 18b7a55 of
-``signoff/parcel.toml``, which ended SIGNOFF FAIL, with the preamplifier core
-extracted from its layout and every other block from its schematic, over the
-five corners, with res_xhigh_po's temperature coefficient restored. The drawn
-core's own sign-off run (``signoff/preamp_core.toml``) was not repeated for
-it; the core has not changed since commit 3253764.
+otherwise, its figures come from the CI run of ``make test`` on a clean
+clone at commit a54c359: ``signoff/parcel.toml`` ended SIGNOFF OPEN (every
+miss on signoff/pending), with the preamplifier core extracted from its
+layout and every other block from its schematic, over the five corners, with
+res_xhigh_po's temperature coefficient restored; ``signoff/preamp_core.toml``
+ended SIGNOFF PASS in the same run.
 
 Severity: high is a product that fails its specification or its users, medium
 is a figure that could move past its limit unseen, low is a matter of method.
@@ -190,8 +190,8 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - medium
      - every bias output read 50 us after the ramp
      - startup (row 2 %)
-     - missed at ss_hot since the trim: VREF_SH 2.11 % off (row 2 %), the
-       other corners 1.05 % at most
+     - missed at ss_hot since the trim, in signoff/pending: VREF_SH 2.11 %
+       off (row 2 %), the other corners 1.05 % at most
    * - R8
      - cells opened with summaries, comments were prose, docs/ and a
        configuration named people
@@ -237,13 +237,12 @@ is a figure that could move past its limit unseen, low is a matter of method.
        the zero kept on Rf Cf; every bench that depends on the shaping finds
        its own code from OUT with 250 pF at IN; the locked row enc_peaking
      - enc_peaking (gain.tpeak_ns, 950 to 1050 ns, every corner), trim_code
-     - missed at ss_hot, not yet in signoff/pending: 989 to 1004 ns at four
-       corners (codes tt 0, ss_cold -13, ff_cold 9, ff_hot 10), 1162 ns at
-       ss_hot (code -4). There the gain and linearity benches' search met
-       false operating points at codes -10 and -11 (OUT at 0.5 uV, nodes of
-       R2's string at +16 and -15 V), took them for peaking times of 539 and
-       518 ns, and kept code -4; the noise, testpulse and loop benches found
-       code -11 on the real operating point (1009 ns). ENC 2231 to 3273 e
+     - met: 990 to 1011 ns (codes tt 0, ss_cold -13, ss_hot -11, ff_cold 9,
+       ff_hot 10); ENC 2231 to 3273 e at the trimmed codes. In the run at
+       18b7a55 the search took false operating points at ss_hot (OUT at
+       0.5 uV, R2's string at +16 and -15 V) for peaking times and kept code
+       -4 (1162 ns); a step with OUT under 0.2 V is now taken again from a
+       reset
    * - R10
      - the project row peaking_scaled pushed the wrong way: its limit,
        1.05 times 1 us times the corner's R C factor, asked ff_hot for 687 ns
@@ -265,7 +264,7 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - openpins (pins open, at VDD/2 through 1 GOhm, released from VDD and
        VDD/2: pins_pulldown, pins_open_high, pins_open_mode, pins_open_gain,
        pins_open_baseline); logic_reset with the pins undriven
-     - missed at ss_hot, not yet in signoff/pending: pull-down 0.19 to
+     - missed at ss_hot, in signoff/pending: pull-down 0.19 to
        0.67 uA (0.34 uA at tt); no undriven state read high or in test mode;
        OUT baseline within 0.34 mV of the driven case; gain within 0.54 %,
        over the 0.5 % row at ss_hot (0.43 % at ss_cold); logic_reset 0
@@ -281,11 +280,12 @@ is a figure that could move past its limit unseen, low is a matter of method.
        asks the integrator to wait about 1 s
      - gain rows and baseline rows at the trimmed code, every corner;
        trimsweep at tt (trim_out_baseline, trim_outsh_headroom)
-     - missed: gain spread 25.2 % (goal 20 %), from 2.80 mV/fC at ff_cold
-       (code 9; 2.50 untrimmed in the run at 009be7c) against 2.23 at tt;
-       1.90 at ss_hot, at the wrong code (R9). OUT baseline at least 0.543 V
-       and OUT_SH at least 0.344 V below VDD at the trimmed codes; the sweep
-       over every code was not measured (T2)
+     - missed, in signoff/pending: gain spread 25.2 % (goal 20 %), from
+       2.80 mV/fC at ff_cold (code 9; 2.50 untrimmed in the run at 009be7c)
+       and 1.76 at ss_hot (code -11) against 2.24 at tt. OUT baseline at
+       least 0.543 V and OUT_SH at least 0.344 V below VDD at the trimmed
+       codes; over every code at tt, OUT at least 0.611 V and OUT_SH 0.546 V
+       below VDD
    * - T2
      - range and code width fell short: about 360 ns of the peaking does not
        scale with the poles, so ff_hot needs k of 1.56 and reached 935 ns on
@@ -296,11 +296,10 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - enc_peaking at every corner; trimsweep at tt (trim_monotonic,
        trim_step, trim_span_low, trim_span_high); planted fault
        shaper_trim_swap must fail trim_monotonic
-     - open: the chosen codes (-13 to 10) lie inside the range. The trim
-       sweep at this commit ran its 32 transients without a detector pulse
-       (its step leaves the pulse to the search, which the sweep does not
-       include), ngspice failed on its measures, and the sign-off tool left
-       its six rows not measured, so the planted fault could catch nothing
+     - met: monotonic over the 32 codes at tt, steps of at most 2.56 %,
+       740 to 1363 ns; the chosen codes (-13 to 10) lie inside the range;
+       shaper_trim_swap caught. In the run at 18b7a55 the sweep ran without
+       its detector pulse and measured nothing
    * - T3
      - the tester's 10 pF fixture calibrates another pulse: at 10 pF the
        preamplifier's rise is 110 to 270 ns shorter than at 250 pF, so a
@@ -320,10 +319,11 @@ is a figure that could move past its limit unseen, low is a matter of method.
        starts from its own run's nominal code and slope; coarse loop-gain
        sweeps in the mismatch bench
      - CI under 30 min
-     - missed: this run of ``signoff/parcel.toml`` alone took about 42 min
-       from its start to its report (spec check 2221 s), on a machine shared
-       with other runs; the whole CI run was not timed. The gain bench's
-       searches took 1 to 4 transients
+     - met here, open on the project's CI machine (ci-cpu-time in
+       signoff/pending): the whole CI run on a clean clone took 18.8 min and
+       117 min of CPU on 8 cores; the project's CI run at 280d463 took 43 min
+       and 280 min of CPU on its own machine. A search takes 1 to 4
+       transients
    * - T5
      - TRIM had no state when undriven: before the register drives it the
        code floats, with up to 1/k of gain error, switch gates at mid-rail

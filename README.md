@@ -69,50 +69,61 @@ the electrical characteristics, the trim's code table, the calibration and the
 curves.
 
 <!-- results: written by make datasheet (scripts/datasheet.py); do not edit -->
-From the sign-off run of 2026-12-22 at commit 009be7c (signoff/parcel.toml), with the preamplifier core
-simulated from its extraction. Gain spread over the corners: 13.6 %
+From the sign-off run of 2026-12-22 at commit a54c359 (signoff/parcel.toml), with the preamplifier core
+simulated from its extraction. Gain spread over the corners: 25.2 %
 (limit 20 %).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| ENC, 250 pF, 1 us (e) | <= 3500 | 2740 | 2210 | 3061 | 2394 | 3289 |
-| model against transistors, ENC (%) | <= 10 | 0.255 | 0.152 | 0.194 | 0.0661 | 0.533 |
-| INL, 3-120 fC (%) | <= 1 | 0.0048 | 0.0038 | 0.0037 | 0.0131 | 0.0192 |
-| phase margin, 10 and 250 pF (deg) | >= 50 | 75.6 | 79.5 | 74.3 | 76.2 | 71.1 |
+| ENC, 250 pF, 1 us (e) | <= 3500 | 2737 | 2480 | 3273 | 2231 | 2937 |
+| peaking time, trimmed (ns) | 950-1050 | 1005 | 990 | 1011 | 1001 | 1001 |
+| model against transistors, ENC (%) | <= 10 | 0.351 | 0.187 | 0.259 | 0.201 | 0.583 |
+| INL, 3-120 fC (%) | <= 1 | 0.032 | 0.0483 | 0.0898 | 0.0157 | 0.0175 |
+| phase margin, 10 and 250 pF (deg) | >= 50 | 74.9 | 78.7 | 73.7 | 75.5 | 71.0 |
 | start-up ratio, 10 us ramp | 0.95-1.05 | 1 | 1 | 1 | 1 | 1 |
-| test-pulse prediction error (%) | <= 3 | 0.0632 | 0.0388 | 0.0553 | 0.0722 | 0.189 |
+| test-pulse prediction error (%) | <= 3 | 0.0547 | 0.0855 | 0.0335 | 0.0369 | 0.168 |
 | supply power (mW) | <= 4, tt | 3.86 |  |  |  |  |
 | mismatch: share of 40 samples that hold | >= 0.95, ss |  | 1 | 1 |  |  |
-| gain at OUT (mV/fC) | spread <= 20% | 2.2 | 1.98 | 1.95 | 2.5 | 2.39 |
-| gm over -40..85 C (%), stretch | <= 15, tt | 9.05 |  |  |  |  |
-| ENC at tt (e), stretch | <= 2800, tt | 2740 |  |  |  |  |
+| gain at OUT (mV/fC) | spread <= 20% | 2.24 | 2.01 | 1.76 | 2.8 | 2.44 |
+| gm over -40..85 C (%), stretch | <= 15, tt | 9.46 |  |  |  |  |
+| ENC at tt (e), stretch | <= 2800, tt | 2737 |  |  |  |  |
 | logic bench failures | 0 | 0 |  |  |  |  |
 | X or Z outputs after reset | 0 | 0 |  |  |  |  |
 | routed test_ctrl violations | 0 | 0 |  |  |  |  |
-| slack, slow Liberty, 5% derate (ns) | >= 0 | 3.08 |  |  |  |  |
-| slack, fast Liberty, 5% derate (ns) | >= 0 | 2.3 |  |  |  |  |
-| model against transistors, gain (%) | -5 to 5 | 0.745 | 0.948 | 1 | 0.665 | 0.43 |
-| C1 peaking time (ns) | 950-1050, tt | 988 |  |  |  |  |
-| C1 peaking over 1 us scaled by Rf Cf | <= 1.05 | 0.988 | 0.847 | 1.02 | 0.963 | 1.18 |
+| slack, slow Liberty, 5% derate (ns) | >= 0 | 3.06 |  |  |  |  |
+| slack, fast Liberty, 5% derate (ns) | >= 0 | 2.29 |  |  |  |  |
+| model against transistors, gain (%) | -5 to 5 | 1.13 | 0.845 | 1.2 | 1.36 | 0.984 |
 | C2 Rf against the kit's tempco (%) | <= 1 | 0.002 | 0.0019 | 0.0019 | 0.0019 | 0.0019 |
-| F7 phase margin, IN open (deg) | >= 50 | 76.3 | 78.5 | 75.3 | 74.3 | 73.4 |
-| F8 crossover, IN open (MHz), stretch | <= 25 | 14.9 | 13.5 | 12.1 | 17.1 | 15.1 |
-| F8 OUT_PA rise, 250 pF (ns) | <= 450 | 295 | 347 | 351 | 246 | 255 |
-| F14 PZ undershoot (%) | <= 1 | 0.00015 | 0 | 0.00017 | 0.00027 | 0.00028 |
-| F10 mode change / 1 fC response | <= 1 | 0.00033 | 0.00016 | 0.00037 | 0.00033 | 0.00072 |
-| F12 lowest OUT baseline (V) | >= 0.45 | 0.589 | 0.525 | 0.589 | 0.539 | 0.612 |
-| F12 VDD - highest OUT_SH (V) | >= 0.15 | 0.519 | 0.329 | 0.362 | 0.723 | 0.733 |
-| F3/F4 least saturation margin (V) | >= 0.05 | 0.117 | 0.0952 | 0.0681 | 0.0914 | 0.105 |
+| F7 phase margin, IN open (deg) | >= 50 | 76.5 | 78.5 | 75.3 | 74.7 | 73.8 |
+| F8 crossover, IN open (MHz), stretch | <= 25 | 14.4 | 13.1 | 11.8 | 16.3 | 14.5 |
+| F8 OUT_PA rise, 250 pF (ns) | <= 450 | 301 | 353 | 356 | 254 | 261 |
+| F14 PZ undershoot (%) | <= 1 | 0 | 0.144 | 0.619 | 0 | 0 |
+| F10 mode change / 1 fC response | <= 1 | 0.0061 | 0.0049 | 0.0029 | 0.0021 | 0.0024 |
+| F12 lowest OUT baseline (V) | >= 0.45 | 0.586 | 0.543 | 0.571 | 0.551 | 0.584 |
+| F12 VDD - highest OUT_SH (V) | >= 0.15 | 0.52 | 0.344 | 0.382 | 0.673 | 0.734 |
+| F3/F4 least saturation margin (V) | >= 0.05 | 0.114 | 0.0951 | 0.0681 | 0.087 | 0.101 |
 | F13 start-up leak (nA) | <= 50 | 6.9e-05 | 5.2e-08 | 0.0012 | 4.2e-07 | 0.0044 |
 | start-up ratio, 1 ms ramp | 0.95-1.05 | 1 | 1 | 1 | 1 | 1 |
-| F15 Rf 4kT/R share (e) | >= 300 | 443 | 405 | 517 | 365 | 474 |
-| F5 bias and filter share (e) | <= 300 | 232 | 247 | 232 | 231 | 243 |
-| F6 input-pair share (e) |  | 2367 | 1888 | 2631 | 2078 | 2846 |
+| F15 Rf 4kT/R share (e) | >= 300 | 444 | 339 | 474 | 411 | 550 |
+| F5 bias and filter share (e) | <= 300 | 242 | 238 | 262 | 245 | 268 |
+| F6 input-pair share (e) |  | 2362 | 2138 | 2821 | 1922 | 2512 |
 | R1 VF shift for 1 pA (mV) | <= 10 | 3.95 | 2.89 | 6.45 | 2.47 | 3.8 |
 | R2 VREF_SH shift for 1 pA (mV) | <= 10 | 3.95 | 2.89 | 6.47 | 2.47 | 3.81 |
-| R3 OUT 10 ms after power-up (mV) | <= 1 | 0.0523 | 0.0346 | 0.0375 | 0.062 | 0.069 |
-| R6 shaper op-amp phase margin (deg) | >= 50 | 84.5 | 89.5 | 86.2 | 82.7 | 78.9 |
-| R7 bias outputs 50 us after the ramp (%) | <= 2 | 0.286 | 0.942 | 1.23 | 0.0337 | 0.0523 |
+| R3 OUT 10 ms after power-up (mV) | <= 1 | 0.0479 | 0.0854 | 0.0456 | 0.062 | 0.0679 |
+| R6 shaper op-amp phase margin (deg) | >= 50 | 75.9 | 86.6 | 80.0 | 74.7 | 70.8 |
+| R7 bias outputs 50 us after the ramp (%) | <= 2 | 0.685 | 1.05 | 2.11 | 0.114 | 0.164 |
+| R9 trim code chosen, stretch |  | 0 | -13 | -11 | 9 | 10 |
+| T2 peaking rises with the code (1 = yes) | >= 1, tt | 1 |  |  |  |  |
+| T2 largest peaking step between codes (%) | <= 3, tt | 2.56 |  |  |  |  |
+| T2 peaking at code -16 (ns), stretch | tt | 740 |  |  |  |  |
+| T2 peaking at code 15 (ns), stretch | tt | 1363 |  |  |  |  |
+| T1 lowest OUT baseline, every code (V) | >= 0.45, tt | 0.611 |  |  |  |  |
+| T1 VDD - highest OUT_SH, every code (V) | >= 0.15, tt | 0.546 |  |  |  |  |
+| R13/T5 pull-down current, pin at VDD (uA) | <= 1 | 0.342 | 0.292 | 0.187 | 0.672 | 0.397 |
+| R13/T5 undriven pin states read high | 0 | 0 | 0 | 0 | 0 | 0 |
+| R13 undriven pin states in test mode | 0 | 0 | 0 | 0 | 0 | 0 |
+| R13/T5 gain, pins undriven against low (%) | <= 0.5 | 0.201 | 0.432 | 0.536 | 0 | 0.007 |
+| R13/T5 OUT baseline, pins undriven against low (mV) | <= 1 | 0.207 | 0.332 | 0.341 | 0 | 0 |
 <!-- end of results -->
 
 Misses and open items stand in signoff/pending, which CI prints.

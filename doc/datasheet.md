@@ -5,12 +5,14 @@
 parcel-csa is a charge-sensitive readout channel for one wire of a wire-plane
 detector, in SKY130 (sky130A) on one supply of 1.62 to 1.98 V. It takes 3 to
 120 fC of electrons from a detector of up to 250 pF and gives a pulse of
-about 1 us peaking into 10 pF, which falls for signal. A constant-gm reference
-biases the input pair, so the input transconductance and the loop's crossover
-follow temperature far less than with a fixed bias current. A production
-tester drives a test mode through two pins.
+1 us peaking into 10 pF, which falls for signal. A five-bit trim of the
+shaper's two poles sets the peaking, and the integrator finds its code with
+the detector connected. A constant-gm reference biases the input pair, so the
+input transconductance and the loop's crossover follow temperature far less
+than with a fixed bias current. A production tester drives a test mode
+through two pins.
 
-Every figure below comes from the sign-off run of 2026-12-22 at commit 009be7c (signoff/parcel.toml, in
+Every figure below comes from the sign-off run of 2026-12-22 at commit a54c359 (signoff/parcel.toml, in
 build/signoff/parcel), unless it says otherwise. "ext. core" marks the channel
 simulated with the preamplifier core from its extracted layout and the other
 blocks from their schematics (the sign-off tool labels such runs "schematic"),
@@ -18,17 +20,21 @@ blocks from their schematics (the sign-off tool labels such runs "schematic"),
 of rtl/test_ctrl.sv and "routed" the OpenROAD flow's routed netlist. Minimum
 and maximum are over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and
 85 C with high R and C; ff 1.98 V at -40 and 85 C with low R and C), and
-typical is tt.
+typical is tt. Every figure that depends on the shaping is taken at the trim
+code that the bench's own calibration search chose at that corner (Test mode
+and calibration).
 
 ## Block diagram
 
 ```
- TEST_EN ─► test_ctrl ─PARK, MON_EN─┐
+ TEST_EN ───[pull-down]─┬─► test_ctrl ─TR0..TR8, TC0..TC8─► shaper poles, bias_dist divider
+ TRIM4..0 ─[pull-downs]─┘         │ PARK, MON_EN
  TEST_IN ──────────┬─[nFET pull-down to VSS while PARK]
                  Cinj 100 fF
                    │
  IN ─(Cdet)────────┴─► preamp_core ─OUT_PA──► shaper ─OUT_SH─► buffer ─► OUT (10 pF)
             Cf 0.5p ∥ Rf 2M, IN to OUT_PA     PZ + CR-RC        nFET follower
+                                              trimmed poles
                   VF, VBPF ▲
                  input_filter ◄─ POR
                            ▲
@@ -43,9 +49,17 @@ typical is tt.
 | VSS | supply | ground |
 | IN | input | detector wire; electrons are signal |
 | OUT | output | shaped pulse into 10 pF, falls for signal |
-| TEST_EN | input | 1 selects test mode: TEST_IN drives Cinj, the bias monitor is steered to IMON |
+| TEST_EN | input | 1 selects test mode: TEST_IN drives Cinj, the bias monitor is steered to IMON; pulled down |
 | TEST_IN | input | tester step into the 100 fF injection capacitor; held at VSS while TEST_EN is 0 |
 | IMON | output | 1/100 of the preamplifier's tail current, into a tester held at 0.9 V |
+| TRIM4..TRIM0 | input | shaper trim code, two's complement (TRIM4 the sign), 0 nominal; pulled down |
+
+TEST_EN and each TRIM pin have an internal pull-down to VSS, which draws at
+most 0.67 uA from a pin driven to VDD (0.34 uA at tt). A pin left open, held
+at VDD/2 through 1 GOhm or released from VDD or VDD/2 reads low, so an
+undriven channel is in detector mode at code 0. With the pins undriven, the
+gain moves by at most 0.54 % and the OUT baseline by at most 0.34 mV against
+the pins driven low (openpins bench, every corner).
 
 ## Operating conditions
 
@@ -61,28 +75,29 @@ typical is tt.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| ENC | 250 pF, 1 us peaking | 2210 | 2740 | 3289 | e rms | ext. core |
-| ENC, model | 250 pF, block benches at the same corner | 2206 | 2747 | 3307 | e rms | model |
-| model against transistors, ENC | every corner |  | 0.255 | 0.533 | % | model |
-| charge gain at OUT | 30 fC into 250 pF | 1.95 | 2.2 | 2.5 | mV/fC | ext. core |
-| peaking time | 30 fC into 250 pF | 770 | 988 | 1306 | ns | ext. core |
-| OUT_PA rise, 10 to 90 % | 250 pF | 246 | 295 | 351 | ns | ext. core |
-| integral nonlinearity | 3 to 120 fC, of the 120 fC response |  | 0.0048 | 0.0192 | % | ext. core |
-| response to 120 fC | 250 pF |  | 264 |  | mV | ext. core |
-| OUT baseline | -10 to +10 nA at IN | 0.525 | 0.589 | 0.612 | V | ext. core |
-| phase margin | 10 and 250 pF at IN | 71.1 | 75.6 | 79.5 | deg | ext. core |
-| phase margin | IN open (1 pF) | 73.4 | 76.3 |  | deg | ext. core |
-| test-pulse prediction error | 3 to 120 fC, one calibration at 30 fC |  | 0.0632 | 0.189 | % | ext. core |
+| ENC | 250 pF, 1 us peaking, trimmed code | 2231 | 2737 | 3273 | e rms | ext. core |
+| ENC, model | 250 pF, block benches at the same corner and code | 2227 | 2746 | 3282 | e rms | model |
+| model against transistors, ENC | every corner |  | 0.351 | 0.583 | % | model |
+| charge gain at OUT | 30 fC into 250 pF, trimmed code | 1.76 | 2.24 | 2.8 | mV/fC | ext. core |
+| peaking time | 30 fC into 250 pF, trimmed code | 990 | 1005 | 1011 | ns | ext. core |
+| OUT_PA rise, 10 to 90 % | 250 pF | 254 | 301 | 356 | ns | ext. core |
+| integral nonlinearity | 3 to 120 fC, of the 120 fC response |  | 0.032 | 0.0898 | % | ext. core |
+| response to 120 fC | 250 pF |  | 268 |  | mV | ext. core |
+| OUT baseline | -10 to +10 nA at IN | 0.543 | 0.586 | 0.586 | V | ext. core |
+| phase margin | 10 and 250 pF at IN | 71.0 | 74.9 | 78.7 | deg | ext. core |
+| phase margin | IN open (1 pF) | 73.8 | 76.5 |  | deg | ext. core |
+| test-pulse prediction error | 3 to 120 fC, one calibration at 30 fC |  | 0.0547 | 0.168 | % | ext. core |
 | supply power | idle, tt |  | 3.86 |  | mW | ext. core |
-| input gm over -40 to 85 C | tt, constant-gm reference |  | 9.05 |  | % | ext. core |
-| input gm over -40 to 85 C | tt, fixed bias current (bench) |  | 27.1 |  | % | ext. core |
-| crossover over -40 to 85 C | 250 pF, constant-gm reference |  | 7.28 |  | % | ext. core |
-| crossover over -40 to 85 C | 250 pF, fixed bias current (bench) |  | 24.3 |  | % | ext. core |
+| pull-down current, TEST_EN and each TRIM pin | pin at VDD | 0.187 | 0.342 | 0.672 | uA | ext. core |
+| input gm over -40 to 85 C | tt, constant-gm reference |  | 9.46 |  | % | ext. core |
+| input gm over -40 to 85 C | tt, fixed bias current (bench) |  | 27.4 |  | % | ext. core |
+| crossover over -40 to 85 C | 250 pF, constant-gm reference |  | 7.25 |  | % | ext. core |
+| crossover over -40 to 85 C | 250 pF, fixed bias current (bench) |  | 24.2 |  | % | ext. core |
 | mismatch yield | 40 samples, ss, 1.62 V, -40 and 85 C | 1 |  | 1 | share | ext. core |
 | reference start-up, IREF ratio | 10 us supply ramp | 1 | 1 | 1 |  | ext. core |
-| OUT 10 ms after power-up | 10 us supply ramp |  | 0.0523 | 0.069 | mV | ext. core |
+| OUT 10 ms after power-up | 10 us supply ramp |  | 0.0479 | 0.0854 | mV | ext. core |
 | test logic bench failures | every input sequence |  | 0 |  |  | RTL |
-| routed test logic slack | slow and fast Liberty, 5 % derate | 2.3 |  |  | ns | routed |
+| routed test logic slack | slow and fast Liberty, 5 % derate | 2.29 |  |  | ns | routed |
 
 ![OUT for 3, 30 and 120 fC](pulses.png)
 
@@ -98,15 +113,15 @@ parameters from block benches at each corner (the preamplifier's
 transimpedance and input noise at 10 and 250 pF, the shaper's transfer and
 noise, Rf and the shaper's resistors from replicas with the kit's tempco),
 and integrates its densities through its own transfer function. At tt it
-gives 2747 e against the transistors' 2740 e.
+gives 2746 e against the transistors' 2737 e.
 
 | corner | ENC model (e) | ENC transistors (e) | white (nV/rtHz) | 1/f at 1 kHz (nV/rtHz) | Cs (pF) | Cf (pF) | Rf (MOhm) | GBW (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2747 | 2740 | 1.63 | 10.8 | 8.5 | 0.519 | 1.99 | 292 |
-| ss_cold | 2206 | 2210 | 1.48 | 9.9 | 8.9 | 0.583 | 2.72 | 243 |
-| ss_hot | 3067 | 3061 | 1.94 | 12.0 | 8.9 | 0.582 | 1.96 | 213 |
-| ff_cold | 2392 | 2394 | 1.31 | 9.4 | 8.8 | 0.459 | 1.98 | 398 |
-| ff_hot | 3307 | 3289 | 1.74 | 11.3 | 8.6 | 0.459 | 1.48 | 338 |
+| tt | 2746 | 2737 | 1.63 | 10.8 | 8.5 | 0.519 | 1.99 | 283 |
+| ss_cold | 2485 | 2480 | 1.48 | 9.9 | 8.9 | 0.583 | 2.72 | 237 |
+| ss_hot | 3282 | 3273 | 1.94 | 12.0 | 8.9 | 0.582 | 1.96 | 208 |
+| ff_cold | 2227 | 2231 | 1.32 | 9.4 | 8.8 | 0.458 | 1.98 | 372 |
+| ff_hot | 2954 | 2937 | 1.73 | 11.3 | 8.6 | 0.459 | 1.48 | 324 |
 
 ![ENC against peaking time and detector capacitance](enc_sweep.png)
 
@@ -128,30 +143,127 @@ Input gm and loop crossover at 250 pF against temperature at tt, for the
 channel and for the same channel fed from a fixed bias current equal to the
 reference's at 27 C, which the bench puts in place of cgm_ref (curve_temp and
 curve_temp_fixed benches, scripts/plot_gm_temperature.py). The constant-gm reference holds gm within
-9.1 % from -40 to 85 C, where the fixed current lets it move by
-27.1 %.
-The worst phase margin over temperature is 72.7 deg with the reference and
-71.8 deg with the fixed current, so what the reference buys at tt is a steady
+9.5 % from -40 to 85 C, where the fixed current lets it move by
+27.4 %.
+The worst phase margin over temperature is 72.1 deg with the reference and
+71.2 deg with the fixed current, so what the reference buys at tt is a steady
 crossover and rise time rather than margin.
 
 ## Test mode and calibration
+
+### Shaper trim
+
+TRIM4..TRIM0 set a two's-complement code c from -16 to 15, and code 0 (every
+pin low) is the nominal setting. The code scales both shaping poles by k,
+which is 1 + 0.028125 c below code 0 (down to 0.55) and 1 + 0.05 c from code 0
+up (up to 1.75). tau1 = (Rs || Rpz)(Cpz + Cx) grows with switched MIM units
+Cx, and tau2 = R2 C2 with switched segments of R2, whose switches test_ctrl
+decodes from the code. The pole-zero zero stays on Rpz Cpz = Rf Cf and C2 is
+fixed, so the peak per fC holds at every code. The shaper's DC gain
+R2/(Rs + Rpz) = 2k moves with the code, and bias_dist's VREF_SH divider, a
+copy of the shaper's resistor string switched by the same code, follows it to
+hold OUT's baseline. Part of the peaking (the preamplifier's rise at 250 pF,
+the shaper's op-amp and the output pole) does not scale with k, so the
+peaking changes by a smaller ratio than k.
+
+The table gives tau1 and tau2 as drawn (k times 0.30 and 1.10 us, which move
+with the corner's R and C), and the peaking and gain at tt from the trimsweep
+bench, a 30 fC detector pulse into 250 pF at each code.
+
+| code | TRIM4..TRIM0 | k | tau1 (us) | tau2 (us) | peaking at tt (ns) | gain at tt (mV/fC) |
+|---|---|---|---|---|---|---|
+| -16 | 10000 | 0.55 | 0.165 | 0.605 | 740 | 1.93 |
+| -15 | 10001 | 0.5781 | 0.173 | 0.636 | 758 | 1.96 |
+| -14 | 10010 | 0.6062 | 0.182 | 0.667 | 776 | 1.99 |
+| -13 | 10011 | 0.6344 | 0.190 | 0.698 | 794 | 2.01 |
+| -12 | 10100 | 0.6625 | 0.199 | 0.729 | 812 | 2.04 |
+| -11 | 10101 | 0.6906 | 0.207 | 0.760 | 829 | 2.06 |
+| -10 | 10110 | 0.7188 | 0.216 | 0.791 | 845 | 2.09 |
+| -9 | 10111 | 0.7469 | 0.224 | 0.822 | 862 | 2.1 |
+| -8 | 11000 | 0.775 | 0.232 | 0.853 | 879 | 2.12 |
+| -7 | 11001 | 0.8031 | 0.241 | 0.883 | 896 | 2.14 |
+| -6 | 11010 | 0.8313 | 0.249 | 0.914 | 912 | 2.16 |
+| -5 | 11011 | 0.8594 | 0.258 | 0.945 | 928 | 2.17 |
+| -4 | 11100 | 0.8875 | 0.266 | 0.976 | 944 | 2.19 |
+| -3 | 11101 | 0.9156 | 0.275 | 1.007 | 959 | 2.2 |
+| -2 | 11110 | 0.9437 | 0.283 | 1.038 | 975 | 2.21 |
+| -1 | 11111 | 0.9719 | 0.292 | 1.069 | 990 | 2.23 |
+| 0 | 00000 | 1 | 0.300 | 1.100 | 1005 | 2.25 |
+| 1 | 00001 | 1.05 | 0.315 | 1.155 | 1031 | 2.27 |
+| 2 | 00010 | 1.1 | 0.330 | 1.210 | 1056 | 2.26 |
+| 3 | 00011 | 1.15 | 0.345 | 1.265 | 1081 | 2.28 |
+| 4 | 00100 | 1.2 | 0.360 | 1.320 | 1106 | 2.29 |
+| 5 | 00101 | 1.25 | 0.375 | 1.375 | 1131 | 2.3 |
+| 6 | 00110 | 1.3 | 0.390 | 1.430 | 1155 | 2.31 |
+| 7 | 00111 | 1.35 | 0.405 | 1.485 | 1179 | 2.32 |
+| 8 | 01000 | 1.4 | 0.420 | 1.540 | 1202 | 2.32 |
+| 9 | 01001 | 1.45 | 0.435 | 1.595 | 1226 | 2.33 |
+| 10 | 01010 | 1.5 | 0.450 | 1.650 | 1249 | 2.34 |
+| 11 | 01011 | 1.55 | 0.465 | 1.705 | 1272 | 2.34 |
+| 12 | 01100 | 1.6 | 0.480 | 1.760 | 1295 | 2.35 |
+| 13 | 01101 | 1.65 | 0.495 | 1.815 | 1318 | 2.35 |
+| 14 | 01110 | 1.7 | 0.510 | 1.870 | 1341 | 2.35 |
+| 15 | 01111 | 1.75 | 0.525 | 1.925 | 1363 | 2.36 |
+
+At tt the peaking rises at every step of the code, by at most 2.56 % a step,
+from 740 ns at code -16 to 1363 ns at code 15. Over all 32 codes the gain
+stays within 1.93 to 2.36 mV/fC, OUT's baseline at or above 0.611 V and the
+highest OUT_SH baseline 0.546 V below VDD (trimsweep bench).
+
+### Calibration
+
+The code is found in the system, with the detector connected, from the
+channel's response at OUT. The production tester cannot set it, because the
+preamplifier rises much faster with the tester's 10 pF fixture than with the
+250 pF detector. The integrator drives TRIM4..TRIM0 from a register and
+calibrates as follows:
+
+1. Set code 0 and inject 30 fC into IN with the detector connected, as a
+   detector pulse or as a test pulse through Cinj by the protocol below.
+2. Read the peaking time, from the start of the pulse to OUT's extreme.
+3. Step to the code whose k should give 1 us, taking three quarters of the
+   measured peaking per unit of k as the slope, and measure again.
+4. Take at most two secant steps on k through the two codes nearest 1 us,
+   measuring at each.
+5. Keep the code whose peaking is nearest 1 us.
+
+After every code change, wait about 1 s before the next pulse. The VREF_SH
+divider's tap moves with the code at once, but VREF_SH follows it through its
+filter, a 2.4 to 6.5 GOhm element on 30.6 pF (75 to 200 ms). The benches set
+the code before the operating point, so this settling was not simulated.
+
+Every bench whose figure depends on the shaping runs this search with a
+detector pulse. The gain bench chose these codes:
+
+| corner | code | k | peaking (ns) | gain (mV/fC) |
+|---|---|---|---|---|
+| tt | 0 | 1 | 1005 | 2.24 |
+| ss_cold | -13 | 0.6344 | 990 | 2.01 |
+| ss_hot | -11 | 0.6906 | 1011 | 1.76 |
+| ff_cold | 9 | 1.45 | 1001 | 2.8 |
+| ff_hot | 10 | 1.5 | 1001 | 2.44 |
+
+Every corner's peaking lies within the enc_peaking row's 950 to 1050 ns.
+
+### Test mode
 
 With TEST_EN low, PARK holds TEST_IN's end of Cinj at VSS and the monitor's
 current is steered to VSS. With TEST_EN high, the tester holds TEST_IN at 0 V,
 ramps it to its 1.2 V idle over at least 20 us, waits at least 30 us, steps it
 down by Q/100 fF (30 mV to 1.2 V) with a 10 ns edge through 50 ohm, and ramps
 it back. The fixture puts 10 pF on IN in place of the detector. One
-calibration at 30 fC gives k, the detector response over the test response;
-k times the test response then predicts the detector response from 3 to
-120 fC within 0.19 % at every corner. IMON carries 1/100 of
-the preamplifier's tail current while TEST_EN is high.
+calibration at 30 fC gives the ratio of the detector response to the test
+response, and that ratio times the test response then predicts the detector
+response from 3 to 120 fC within 0.17 % at
+every corner. IMON carries 1/100 of the preamplifier's tail current while
+TEST_EN is high.
 
 ## Power-up
 
 The reference starts on a 10 us supply ramp at every corner (start-up ratio
 1.000 to 1.000). A power-on timer in bias_dist
 bypasses the VF and VREF_SH filters for the first milliseconds, and OUT is
-within 0.07 mV of its operating point 10 ms after the ramp.
+within 0.09 mV of its operating point 10 ms after the ramp.
 
 ## Drawn core
 
@@ -165,7 +277,9 @@ rings (picture by layout/plot_layout.py). The sign-off run of signoff/preamp_cor
 
 These items stand in signoff/pending.
 
-- `parcel:spec:peaking_scaled`: 1.178 at ff_hot with the core extracted (limit 1.05; tt 0.988, ss_hot 1.025; gain bench): the preamplifier's closed loop at 250 pF, the shaper's op-amp and the output pole add about 360 ns that do not scale with Rf Cf; three recorded attempts (doc/peaking/, the row's out_of_reach) reached 1.056 at best, and only with tt peaking under its own row
 - `crossing-headroom`: listed miss of the crossing runs: with ss devices and low R and C at 85 C, 1.62 V, the cascode xcb keeps 0.046 V from saturation against the headroom row's 0.05 V (headroom bench on a crossing deck, schematic); 0.85 kOhm of mirror degeneration gave 0.0485 V and 0.65 kOhm moved the limit to the sinks (0.049 V), so the supply leaves no more room at that crossing
 - `por-rearm`: the power-on timer does not re-arm on a short supply dip: its capacitor discharges only to about one diode drop, so a supply that returns within milliseconds gets a short bypass and the filters then settle over seconds
-- `test-en-float`: nothing in the channel holds TEST_EN when the tester leaves it undriven: PARK and MON_EN are then undefined (the logic bench shows X for the 20 ns before it drives the pin); a pull-down belongs to the pad ring, which is not part of this IP
+- `parcel:goals:gain_spread_pct`: 25.2 % against 20 % (CI run at 280d463, schematic blocks, core extracted): ff_cold gives 2.797 mV/fC at its trimmed code 9 and ss_hot 1.763 at code -11 against 2.235 at tt. With the pole-zero matched the peak per fC goes as Rf/((Rs + Rpz) C2), so trimming tau2 by R2 leaves the MIM corner of C2 in the gain (+12.5 % at ff, -10.4 % at ss), and the corners differ by a further 14 % between -40 and 85 C. One attempt built (C2 fixed, R2 trimmed); splitting tau2's trim between R2 and C2 is the next (doc/design-notes.md, shaper trim)
+- `parcel:spec:bias_start`: 2.11 % at ss_hot against the project's 2 % (startup bench, CI run at 280d463): the replica divider's higher resistance slows the VREF_SH tap's charge after the supply ramp; the locked bias_dist row (5 %) is met
+- `parcel:spec:pins_open_gain`: 0.536 % at ss_hot against 0.5 % (openpins, CI run at 280d463): the response with the pins open differs from the pins driven low by 0.3 mV, with the baseline 0.34 mV apart, of the 57 mV peak, with no pin above 95 mV (signoff sim at ss_hot); the transient's own repeatability at 10 ns steps is the suspect, not yet shown
+- `ci-cpu-time`: the CI run at 280d463 used 280 min of CPU (user plus sys) against the 150 min aimed at, and took 43 min against 30. By `signoff sim` at ss_hot, CPU a bench: testpulse 157 s, loop 147 s, powerup 93 s, noise 57 s, linearity 54 s, modechange 50 s, gain 49 s; the mismatch run about 41 s a sample over 80 samples, each with two trim searches; and the model runs twice (make test and make model)
