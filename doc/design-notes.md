@@ -214,6 +214,15 @@ extracted) and from scratch decks with ideal scaling of the poles.
   A state with a node of R2's string more than 0.3 V outside the rails is
   taken again straight from a reset (`signoff sim` at ss_hot: the -10 nA state
   was retaken, margin 0.382 V).
+- **The open pins' response differed from the driven pins' by 0.54 %** at
+  ss_hot (CI run at a54c359; 0.43 % at ss_cold, 0 at ff). The pins, the codes
+  and the operating point printed before each transient were the same in both
+  states; the baselines at 0.18 us differed by 0.34 mV. Cause: the GOhm filter
+  nodes settle only to the solver's tolerance. Attempt: reltol 1e-5 and 1e-6
+  with abstol 1 fA brought the ss_hot gap to 0.0015 % and 0 (ngspice on the
+  run's deck), but reltol 1e-6 put ff_cold on a false operating point (the
+  baseline 605 mV off) and left ss_cold at 0.38 % (`signoff sim`). The deck
+  keeps the default tolerances; open in signoff/pending.
 - **Why the gain spread stays** (analysis, not a run): with the pole-zero
   matched, the current into the shaper carries the charge Q·Rf/(Rs + Rpz)
   whatever tau1 is, and it peaks on C2 at about that charge over C2 times a
