@@ -13,6 +13,8 @@ iinj 0 FB DC 0 AC 0
 cdet IN VSS 10p
 .control
 set chan = xch
+set sc_out = out
+set sc_outsh = out_sh
 .include inc/tempco.ctl
 set lgout = out_pa
 set lgfb = fb

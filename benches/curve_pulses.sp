@@ -7,6 +7,8 @@ parcel-csa curve_pulses: OUT for 3, 30 and 120 fC detector pulses into 250 pF
 .include inc/fixture.inc
 .include inc/detector_mode.inc
 xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
+* the state check's holds (inc/state_hold.inc), released
+xhold xch.xo.xsh.sum xch.xo.xsh.x xch.xo.xsh.s1 xch.xo.xsh.s2 xch.xo.xsh.s3 xch.xo.xsh.s4 xch.xo.xsh.s5 xch.xo.xsh.s6 xch.xo.xsh.s7 xch.xo.xsh.s8 xch.xo.xsh.s9 state_hold
 cdet IN VSS 250p
 
 * DETECTOR PULSE
@@ -18,6 +20,8 @@ gdet IN VSS SHAPE 0 0.3u
 
 .control
 set chan = xch.xo
+set sc_out = out
+set sc_outsh = xch.out_sh
 .include inc/trim_search.ctl
 
 * 3 FC

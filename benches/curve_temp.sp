@@ -12,6 +12,8 @@ cdet IN VSS 250p
 xrep_cc 0 0 sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5
 .control
 set chan = xch
+set sc_out = out
+set sc_outsh = out_sh
 .include inc/tempco.ctl
 set lgout = out_pa
 set lgfb = fb

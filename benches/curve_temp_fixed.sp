@@ -24,6 +24,8 @@ ehold HOLD 0 IREF 0 1
 
 .control
 set chan = xch
+set sc_out = out
+set sc_outsh = out_sh
 .include inc/tempco.ctl
 set lgout = out_pa
 set lgfb = fb

@@ -5,30 +5,44 @@ parcel-csa gain: response to a 30 fC detector pulse into 250 pF, over 30
 * gives the pulse shape (F14): the peaking time, from the pulse to OUT's
 * extreme, and the pole-zero residue, OUT's largest excursion past its
 * baseline (upwards) after the peak, over the peak (0 when OUT never crosses
-* its baseline).
+* its baseline). The transient is state-checked (inc/state_tran.ctl), and a
+* run with no real state prints no figure.
 .include ../cells/parcel_channel.spice
 .include inc/fixture.inc
 .include inc/detector_mode.inc
 xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
+* the state check's holds (inc/state_hold.inc), released
+xhold xch.xo.xsh.sum xch.xo.xsh.x xch.xo.xsh.s1 xch.xo.xsh.s2 xch.xo.xsh.s3 xch.xo.xsh.s4 xch.xo.xsh.s5 xch.xo.xsh.s6 xch.xo.xsh.s7 xch.xo.xsh.s8 xch.xo.xsh.s9 state_hold
 cdet IN VSS 250p
 * 30 fC: 3 uA for 10 ns (1 ns edges, 9 ns flat), drawn out of IN at 5 us
 idet IN VSS PULSE(0 3u 5u 1n 1n 9n 100u)
 .control
 set chan = xch.xo
+set sc_out = out
+set sc_outsh = xch.out_sh
 .include inc/trim_search.ctl
-tran 10n 25u
-meas tran vbase find v(out) at=4.98u
-meas tran vlow min v(out) from=5u to=15u
-* OUT's extreme where its slope crosses zero, interpolated between time points
-let slope = deriv(v(out))
-meas tran tlow when slope=0 rise=1 td=5.3u
-meas tran vhigh max v(out) from=$&tlow to=25u
-let mv_per_fc = 1000*(vbase - vlow)/30
-let tpeak_ns = (tlow - 5e-6)*1e9
-let past = vhigh - vbase
-let undershoot_pct = 100*(past + abs(past))/2/(vbase - vlow)
-print mv_per_fc tpeak_ns undershoot_pct
-* the waveforms of the datasheet's typical plot (make typical)
-wrdata typical_wave.txt v(xch.out_pa) v(xch.out_sh) v(out)
+set st_ok = 0
+if $trim_ok = 1
+  set st_step = 10n
+  set st_stop = 25u
+  set st_tag = "gain transient"
+  set sc_span = 0.03
+  .include inc/state_tran.ctl
+end
+if $st_ok = 1
+  meas tran vbase find v(out) at=4.98u
+  meas tran vlow min v(out) from=5u to=15u
+  * OUT's extreme where its slope crosses zero, interpolated between time points
+  let slope = deriv(v(out))
+  meas tran tlow when slope=0 rise=1 td=5.3u
+  meas tran vhigh max v(out) from=$&tlow to=25u
+  let mv_per_fc = 1000*(vbase - vlow)/30
+  let tpeak_ns = (tlow - 5e-6)*1e9
+  let past = vhigh - vbase
+  let undershoot_pct = 100*(past + abs(past))/2/(vbase - vlow)
+  print mv_per_fc tpeak_ns undershoot_pct
+  * the waveforms of the datasheet's typical plot (make typical)
+  wrdata typical_wave.txt v(xch.out_pa) v(xch.out_sh) v(out)
+end
 .endc
 .end

@@ -15,27 +15,46 @@ parcel-csa loop: phase margin of the preamplifier's feedback loop
 .include inc/fixture.inc
 .include inc/detector_mode.inc
 xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT_PA FB OUT_SH OUT_SH parcel_channel_open
+* the state check's holds (inc/state_hold.inc), released
+xhold xch.xsh.sum xch.xsh.x xch.xsh.s1 xch.xsh.s2 xch.xsh.s3 xch.xsh.s4 xch.xsh.s5 xch.xsh.s6 xch.xsh.s7 xch.xsh.s8 xch.xsh.s9 state_hold
 vinj FB OUT_PA DC 0 AC 1
 iinj 0 FB DC 0 AC 0
 cdet IN VSS {cdet}
 idet IN VSS PULSE(0 3u 5u 1n 1n 9n 100u)
 .control
 set chan = xch
+set sc_out = out
+set sc_outsh = out_sh
 .include inc/trim_search.ctl
-set lgout = out_pa
-set lgfb = fb
-.include inc/loopgain.ctl
-let pm_deg = pmv
-let crossover_mhz = fcv/1e6
-print pm_deg crossover_mhz
-tran 2n 9u
-meas tran vb find v(out_pa) at=4.98u
-meas tran vt max v(out_pa) from=5u to=9u
-let v10 = vb + 0.1*(vt - vb)
-let v90 = vb + 0.9*(vt - vb)
-meas tran t10 when v(out_pa)=v10 rise=1
-meas tran t90 when v(out_pa)=v90 rise=1
-let rise_ns = (t90 - t10)*1e9
-print rise_ns
+* the loop-gain sweeps solve the checked operating point's path
+set st_ok = 0
+if $trim_ok = 1
+  set st_tag = "loop operating point"
+  .include inc/state_op.ctl
+end
+if $st_ok = 1
+  set lgout = out_pa
+  set lgfb = fb
+  .include inc/loopgain.ctl
+  if $lg_ok = 1
+    let pm_deg = pmv
+    let crossover_mhz = fcv/1e6
+    print pm_deg crossover_mhz
+  end
+  set st_step = 2n
+  set st_stop = 9u
+  set st_tag = "loop rise transient"
+  .include inc/state_tran.ctl
+end
+if $st_ok = 1
+  meas tran vb find v(out_pa) at=4.98u
+  meas tran vt max v(out_pa) from=5u to=9u
+  let v10 = vb + 0.1*(vt - vb)
+  let v90 = vb + 0.9*(vt - vb)
+  meas tran t10 when v(out_pa)=v10 rise=1
+  meas tran t90 when v(out_pa)=v90 rise=1
+  let rise_ns = (t90 - t10)*1e9
+  print rise_ns
+end
 .endc
 .end

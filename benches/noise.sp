@@ -15,32 +15,63 @@ parcel-csa noise: ENC of the channel, 250 pF detector, 1 us peaking
 .include inc/fixture.inc
 .include inc/detector_mode.inc
 xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FB FB OUT_SH OUT_SH parcel_channel_open
+* the state check's holds (inc/state_hold.inc), released
+xhold xch.xsh.sum xch.xsh.x xch.xsh.s1 xch.xsh.s2 xch.xsh.s3 xch.xsh.s4 xch.xsh.s5 xch.xsh.s6 xch.xsh.s7 xch.xsh.s8 xch.xsh.s9 state_hold
 cdet IN VSS 250p
 * 30 fC: 3 uA for 10 ns drawn out of IN at 5 us; AC 1 makes it the noise input
 idet IN VSS DC 0 AC 1 PULSE(0 3u 5u 1n 1n 9n 100u)
 .include inc/xhigh_noise.inc
 .control
 set chan = xch
+set sc_out = out
+set sc_outsh = out_sh
 .include inc/trim_search.ctl
-foreach rxh xrep_rf xrep_rpz xrep_r2_a0 xrep_r2_a1 xrep_r2_a2 xrep_r2_a3 xrep_r2_u xrep_r2_b0 xrep_r2_b1 xrep_r2_b2 xrep_r2_b3 xrep_r2
+foreach rxh xrep_rf xrep_rs xrep_rpz xrep_r2_a0 xrep_r2_a1 xrep_r2_a2 xrep_r2_a3 xrep_r2_u xrep_r2_b0 xrep_r2_b1 xrep_r2_b2 xrep_r2_b3 xrep_r2
   alter @b.{$rxh}.brbody[tc1] = tcx1
   alter @b.{$rxh}.brbody[tc2] = 2.7e-6
   alter @b.{$rxh}.brbody[dtemp] = 2
 end
-op
-.include inc/xhigh_noise.ctl
-* the integrated noise is the current plot after noise; plot names count
-* every analysis of the run, the search's transients too
-noise v(out) idet dec 20 1 100meg 1
-print all > noise_contrib.txt
-set onz = $&onoise_total
-tran 10n 15u
-meas tran vbase find v(out) at=4.98u
-meas tran vlow min v(out) from=5u to=15u
-let resp_per_e = (vbase - vlow)/(30e-15/1.602176634e-19)
-let enc_e = $onz/resp_per_e
-let rf_mohm = $rf_ohm/1e6
-print enc_e rf_mohm
-print resp_per_e > noise_gain.txt
+* The operating point is state-checked, and .noise and the transient solve
+* it on the same path (inc/state_op.ctl); a run with no real state prints
+* no figure.
+set st_ok = 0
+if $trim_ok = 1
+  set st_tag = "noise operating point"
+  .include inc/state_op.ctl
+end
+if $st_ok = 1
+  .include inc/xhigh_noise.ctl
+  * the integrated noise is the current plot after noise; plot names count
+  * every analysis of the run, the search's transients too
+  noise v(out) idet dec 20 1 100meg 1
+  * the operating point that .noise kept, two plots back, state-checked
+  set nz_plot = $curplot
+  setplot previous
+  setplot previous
+  .include inc/state_check.ctl
+  set st_ok = $sc_ok
+  setplot $nz_plot
+end
+if $st_ok = 0
+  echo state: the operating point of the noise analysis failed the state check
+end
+if $st_ok = 1
+  print all > noise_contrib.txt
+  set onz = $&onoise_total
+  set st_step = 10n
+  set st_stop = 15u
+  set st_tag = "noise transient"
+  set sc_span = 0.03
+  .include inc/state_tran.ctl
+end
+if $st_ok = 1
+  meas tran vbase find v(out) at=4.98u
+  meas tran vlow min v(out) from=5u to=15u
+  let resp_per_e = (vbase - vlow)/(30e-15/1.602176634e-19)
+  let enc_e = $onz/resp_per_e
+  let rf_mohm = $rf_ohm/1e6
+  print enc_e rf_mohm
+  print resp_per_e > noise_gain.txt
+end
 .endc
 .end

@@ -23,7 +23,7 @@ rtst TEST_IN TSRC 50
 xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_channel
 cdet IN VSS 250p
 idet IN VSS PULSE(0 3u 0.2u 1n 1n 9n 100u)
-.option gminsteps=0
+.option gminsteps=0 noopiter
 
 * TESTER
 .param r_drv=1 v_drv=0 rel_on=0 rel_v=0

@@ -53,21 +53,26 @@ xr2 GV VSS VSS sky130_fd_pr__res_high_po w=0.69 l=847
 * VREF_PA to TAP, then R2 with its trim segments and switches from TAP to VT.
 * The tap sits at 1/(1 + G) of VT - VREF_PA at every code, which holds the
 * OUT_SH baseline at (1 + G) TAP - G VREF_PA = VT. Each length gives eight
-* times the shaper device's resistance, heads included.
-* Rs + Rpz, 476 kOhm
-xdl1 VREF_PA DL VSS sky130_fd_pr__res_high_po w=0.69 l=504.6
-xdl2 DL TAP VSS sky130_fd_pr__res_high_po w=0.69 l=504.6
+* times the shaper device's resistance, heads included. The string is all
+* res_xhigh_po and the divider all res_high_po, so both ratios hold over
+* temperature and the resistor corners; res_high_po keeps the divider clear of
+* the false operating points that long res_xhigh_po bodies allow (one at
+* 890 V when the divider was drawn in the string's type).
+* Rs, 78.7 kOhm, and Rpz, 398 kOhm
+xdl1 VREF_PA DL VSS sky130_fd_pr__res_high_po w=0.69 l=165.91
+xdl2 DL DM VSS sky130_fd_pr__res_high_po w=0.69 l=421.0
+xdl3 DM TAP VSS sky130_fd_pr__res_high_po w=0.69 l=421.0
 * trim segments, switched by TR0-TR8 as in the shaper
-xda0 TAP D1 VSS sky130_fd_pr__res_high_po w=0.69 l=55.73
-xda1 D1 D2 VSS sky130_fd_pr__res_high_po w=0.69 l=112.6
-xda2 D2 D3 VSS sky130_fd_pr__res_high_po w=0.69 l=226.3
-xda3 D3 D4 VSS sky130_fd_pr__res_high_po w=0.69 l=453.8
-xdu D4 D5 VSS sky130_fd_pr__res_high_po w=0.69 l=55.73
-xdb0 D5 D6 VSS sky130_fd_pr__res_high_po w=0.69 l=99.94
-xdb1 D6 D7 VSS sky130_fd_pr__res_high_po w=0.69 l=201.0
-xdb2 D7 D8 VSS sky130_fd_pr__res_high_po w=0.69 l=403.1
-xdb3 D8 D9 VSS sky130_fd_pr__res_high_po w=0.69 l=807.3
-* 0.7 kOhm against segments of 27 kOhm and more
+xda0 TAP D1 VSS sky130_fd_pr__res_high_po w=0.69 l=46.42
+xda1 D1 D2 VSS sky130_fd_pr__res_high_po w=0.69 l=93.96
+xda2 D2 D3 VSS sky130_fd_pr__res_high_po w=0.69 l=189.03
+xda3 D3 D4 VSS sky130_fd_pr__res_high_po w=0.69 l=379.19
+xdu D4 D5 VSS sky130_fd_pr__res_high_po w=0.69 l=23.63
+xdb0 D5 D6 VSS sky130_fd_pr__res_high_po w=0.69 l=87.95
+xdb1 D6 D7 VSS sky130_fd_pr__res_high_po w=0.69 l=177.01
+xdb2 D7 D8 VSS sky130_fd_pr__res_high_po w=0.69 l=355.14
+xdb3 D8 D9 VSS sky130_fd_pr__res_high_po w=0.69 l=711.39
+* 0.7 kOhm against segments of 11.7 kOhm and more
 xwa0 TAP TR0 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 xwa1 D1 TR1 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 xwa2 D2 TR2 D3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
@@ -77,9 +82,9 @@ xwb0 D5 TR5 D6 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 xwb1 D6 TR6 D7 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 xwb2 D7 TR7 D8 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 xwb3 D8 TR8 D9 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-* R2's fixed part, 524 kOhm
-xdt1 D9 DT VSS sky130_fd_pr__res_high_po w=0.69 l=554.8
-xdt2 DT VT VSS sky130_fd_pr__res_high_po w=0.69 l=554.8
+* R2's fixed part, 605 kOhm
+xdt1 D9 DT VSS sky130_fd_pr__res_high_po w=0.69 l=640.64
+xdt2 DT VT VSS sky130_fd_pr__res_high_po w=0.69 l=640.64
 
 * VREF_PA
 xa1 A1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1

@@ -48,7 +48,7 @@ class Noise:
     out_f: float        # buffer and its bias: 1/f coefficient at OUT (V^2)
     rpz: float          # a res_xhigh_po, for its 4kT/R (ohm); 0 leaves the term out
     r2: float           # the same for R2's body at the trim code (fixed part and segments in the string)
-    rs: float           # a res_high_po, whose noise ngspice gives, so it is in post_w2 (ohm)
+    rs: float           # a res_xhigh_po, for its 4kT/R and the network's transfer (ohm)
     cpz: float          # Cpz, across Rpz (F)
     cx: float           # trim capacitance from X to ground at the trim code (F)
     temp_c: float       # for 4kT
@@ -188,8 +188,8 @@ def output_noise_density(f, ch, terms=TERMS):
         at_input = at_input + four_kt / p.rf + n.ip2
     total = total + np.abs(channel_transfer(s, ch)) ** 2 * at_input
 
-    # shaper and buffer: their transistors and Rs referred to OUT_PA, and the
-    # 4kT/R of Rpz and R2. The input network runs OUT_PA, Rs, X (Cx to
+    # shaper and buffer: their transistors referred to OUT_PA, Rs's 4kT R in
+    # series with OUT_PA, and the 4kT/R of Rpz and R2. The input network runs OUT_PA, Rs, X (Cx to
     # ground), Rpz || Cpz, SUM. Rpz's current through Zpz is a voltage in
     # series with Zpz, which Rs and Cx on X refer to OUT_PA as (1 + s Rs Cx).
     # R2's current into SUM is referred to OUT_PA through the network's
@@ -199,7 +199,7 @@ def output_noise_density(f, ch, terms=TERMS):
     if "shaper" in terms:
         z_pz = n.rpz / (1 + s * n.rpz * n.cpz)
         at_x = 1 + s * n.rs * n.cx
-        at_shaper = n.post_w2 + n.post_f / f
+        at_shaper = n.post_w2 + n.post_f / f + four_kt * n.rs
         if n.rpz > 0:
             at_shaper = at_shaper + four_kt / n.rpz * np.abs(z_pz * at_x) ** 2
         if n.r2 > 0:

@@ -126,7 +126,10 @@ def fit_shaper(f, transfer):
 
     # the output pole starts near Ro Cout (50 ns), the op-amp's near 10 ns
     start = np.log([abs(measured[0]), 1e-6, 0.3e-6, 1.1e-6, 50e-9, 10e-9])
-    result = optimize.least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12)
+    # the zero and the slow pole trade against each other, so the search can
+    # take more than the default evaluations (600 at tt with the C2 trim units)
+    result = optimize.least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12,
+                                    max_nfev=20000)
     rms = _check(result, "shaper transfer")
     shaper = build(result.x)
     t1, t2 = sorted((shaper.t1, shaper.t2))

@@ -66,17 +66,17 @@ for name, channel, closed in (
 
 # SHAPER RESISTORS AGAINST A NODAL SOLVE OF THE INPUT NETWORK
 # OUT_PA, Rs, X (Cx to ground), Rpz || Cpz, SUM, and R2 || C2 to OUT_SH around
-# an ideal op-amp, at the trim's ends and at code 0. The noise currents of Rpz
-# and R2 are solved at OUT_SH each on its own and add in power (Rs's noise is
-# ngspice's, in the fitted shaper noise).
+# an ideal op-amp, at the trim's ends and at code 0. The noise currents of Rs,
+# Rpz and R2 are solved at OUT_SH each on its own and add in power.
 def network_noise(f, rs, rpz, cpz, cx, r2, c2, temp_c):
     s = 2j * math.pi * f
     four_kt = 4 * BOLTZMANN * (temp_c + KELVIN)
     y_pz = 1 / rpz + s * cpz
     y_x = 1 / rs + s * cx + y_pz
     z_2 = r2 / (1 + s * r2 * c2)
+    from_rs = y_pz / y_x * z_2
     from_rpz = (1 - y_pz / y_x) * z_2
-    return four_kt * (np.abs(from_rpz) ** 2 / rpz + np.abs(z_2) ** 2 / r2)
+    return four_kt * (np.abs(from_rs) ** 2 / rs + np.abs(from_rpz) ** 2 / rpz + np.abs(z_2) ** 2 / r2)
 
 
 f = np.logspace(2, 7, 51)
@@ -91,7 +91,7 @@ for k, cx in ((0.55, 0.0), (1.0, 16.5e-12), (1.75, 43.9e-12)):
     model = output_noise_density(f, channel, ("shaper",))
     solved = network_noise(f, rs, rpz, cpz, cx, r2, c2, 27.0)
     error = np.max(np.abs(model / solved - 1))
-    check(f"Rpz's and R2's 4kT/R at OUT against the network, k {k}", error < 1e-6,
+    check(f"Rs's, Rpz's and R2's 4kT/R at OUT against the network, k {k}", error < 1e-6,
           f"largest error {error:.3g}")
 
 # FITS ON SPECTRA OF KNOWN PARAMETERS

@@ -4,6 +4,10 @@
 * Leaves pmv (degrees, at the last unity crossing) and fcv (Hz) in the current
 * plot, and the plot's T. With the variable lg_coarse set, the sweeps run at
 * 20 points a decade from 100 kHz, below every crossover the benches meet.
+* Each sweep's own operating point (kept by the option keepopinfo) is
+* state-checked (state_check.ctl); lg_ok is 0 when one of them fails, and the
+* bench then prints no figure.
+set lg_ok = 1
 set lg_points = 40
 set lg_start = 1
 if $?lg_coarse
@@ -15,9 +19,12 @@ alter @iinj[acmag] = 0
 ac dec $lg_points $lg_start 1g
 let tv = -v($lgout)/v($lgfb)
 set lg_vplot = $curplot
+.include lg_opcheck.ctl
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec $lg_points $lg_start 1g
+set lg_iplot = $curplot
+.include lg_opcheck.ctl
 let ia = i(vinj)
 let ti = ia/(1 - ia)
 let tvv = {$lg_vplot}.tv

@@ -7,7 +7,7 @@
 * the netlist is an ngspice error, which voids the run.
 .include rf_name.ctl
 let tcx1 = -1.47e-3 - 5e-7*@vrs[dc]
-foreach rxh xpa.{$rfname} xsh.xrpz xsh.xra0 xsh.xra1 xsh.xra2 xsh.xra3 xsh.xru xsh.xrb0 xsh.xrb1 xsh.xrb2 xsh.xrb3 xsh.xr2
+foreach rxh xpa.{$rfname} xsh.xrs xsh.xrpz xsh.xra0 xsh.xra1 xsh.xra2 xsh.xra3 xsh.xru xsh.xrb0 xsh.xrb1 xsh.xrb2 xsh.xrb3 xsh.xr2
   alter @b.{$chan}.{$rxh}.brbody[tc1] = tcx1
   alter @b.{$chan}.{$rxh}.brbody[tc2] = 2.7e-6
   alter @b.{$chan}.{$rxh}.brbody[dtemp] = 2

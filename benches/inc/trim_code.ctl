@@ -1,6 +1,5 @@
 * Sets the pins TRIM4..TRIM0 to the two's-complement code in the control
-* variable trim_code (-16 to 15) by altering their sources, so that the next
-* analysis starts from the last operating point instead of a reset.
+* variable trim_code (-16 to 15) by altering their sources.
 let tc_u = $trim_code + 32*($trim_code lt 0)
 let tc_v = @vdd[dc]
 alter @vtrim0[dc] = tc_v*(floor(tc_u) - 2*floor(tc_u/2))

@@ -1,6 +1,8 @@
 * Sets each added noise resistor to its replica's R at this corner (after op).
 let r_rf = 0.1/abs(i(vrep_rf))
 alter rn_rf = r_rf
+let r_rs = 0.1/abs(i(vrep_rs))
+alter rn_rs = r_rs
 let r_rpz = 0.1/abs(i(vrep_rpz))
 alter rn_rpz = r_rpz
 let r_r2_a0 = 0.1/abs(i(vrep_r2_a0))

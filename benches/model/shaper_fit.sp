@@ -4,10 +4,10 @@ parcel-csa model fit: the shaper and buffer's transfer and output noise
 * preamplifier fit's operating point), 10 pF on OUT. test_ctrl decodes the
 * trim code on the fixture's TRIM pins (trim_b0..trim_b4) into TR and TC as in
 * the channel. ac gives OUT over the input; .noise at OUT gives the noise that
-* the shaper, the buffer and their bias add, Rs among them (a res_high_po).
-* The replicas give Rpz and R2's segments at this corner for the model's own
-* 4kT/R terms, since res_xhigh_po makes no noise here. Rs's replica and the
-* MIM devices Cpz and Cx give the transfer of those terms.
+* the shaper, the buffer and their bias add. The replicas give Rs, Rpz and
+* R2's segments at this corner for the model's own 4kT/R terms, since
+* res_xhigh_po makes no noise here, and Rs with the MIM devices Cpz and Cx
+* give the transfer of those terms.
 .include ../inc/fixture.inc
 xref VDD VSS IREF cgm_ref
 xctl VDD VSS TEST_EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PARK MON_EN
@@ -25,30 +25,29 @@ vpa IN 0 DC {vpa_dc} AC 1
 vten TEST_EN 0 0
 
 * REPLICAS
-* Rs is a res_high_po, whose tempco the kit's model keeps
-xrep_rs nrep_rs 0 VSS sky130_fd_pr__res_high_po w=1.41 l=41.49
+xrep_rs nrep_rs 0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=27.806
 vrep_rs nrep_rs 0 0.1
 xrep_rpz nrep_rpz 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.614
 vrep_rpz nrep_rpz 0 0.1
-xrep_r2_a0 nrep_r2_a0 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=2.244
+xrep_r2_a0 nrep_r2_a0 0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.849
 vrep_r2_a0 nrep_r2_a0 0 0.1
-xrep_r2_a1 nrep_r2_a1 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4.510
+xrep_r2_a1 nrep_r2_a1 0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=15.788
 vrep_r2_a1 nrep_r2_a1 0 0.1
-xrep_r2_a2 nrep_r2_a2 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.042
+xrep_r2_a2 nrep_r2_a2 0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=31.668
 vrep_r2_a2 nrep_r2_a2 0 0.1
-xrep_r2_a3 nrep_r2_a3 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=18.11
+xrep_r2_a3 nrep_r2_a3 0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=63.427
 vrep_r2_a3 nrep_r2_a3 0 0.1
-xrep_r2_u nrep_r2_u 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=2.244
+xrep_r2_u nrep_r2_u 0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=4.042
 vrep_r2_u nrep_r2_u 0 0.1
-xrep_r2_b0 nrep_r2_b0 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4.006
+xrep_r2_b0 nrep_r2_b0 0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.784
 vrep_r2_b0 nrep_r2_b0 0 0.1
-xrep_r2_b1 nrep_r2_b1 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=8.034
+xrep_r2_b1 nrep_r2_b1 0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=29.66
 vrep_r2_b1 nrep_r2_b1 0 0.1
-xrep_r2_b2 nrep_r2_b2 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=16.09
+xrep_r2_b2 nrep_r2_b2 0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=59.41
 vrep_r2_b2 nrep_r2_b2 0 0.1
-xrep_r2_b3 nrep_r2_b3 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=32.20
+xrep_r2_b3 nrep_r2_b3 0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.91
 vrep_r2_b3 nrep_r2_b3 0 0.1
-xrep_r2 nrep_r2 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.29
+xrep_r2 nrep_r2 0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=51.123
 vrep_r2 nrep_r2 0 0.1
 
 .control
@@ -58,7 +57,7 @@ set num_threads=1
 * The shaper's devices of inc/tempco.ctl and their replicas, restored the same
 * way; that file also names Rf, which this deck does not hold.
 let tcx1 = -1.47e-3 - 5e-7*@vrs[dc]
-foreach rxh xsh.xrpz xsh.xra0 xsh.xra1 xsh.xra2 xsh.xra3 xsh.xru xsh.xrb0 xsh.xrb1 xsh.xrb2 xsh.xrb3 xsh.xr2 xrep_rpz xrep_r2_a0 xrep_r2_a1 xrep_r2_a2 xrep_r2_a3 xrep_r2_u xrep_r2_b0 xrep_r2_b1 xrep_r2_b2 xrep_r2_b3 xrep_r2
+foreach rxh xsh.xrs xsh.xrpz xsh.xra0 xsh.xra1 xsh.xra2 xsh.xra3 xsh.xru xsh.xrb0 xsh.xrb1 xsh.xrb2 xsh.xrb3 xsh.xr2 xrep_rs xrep_rpz xrep_r2_a0 xrep_r2_a1 xrep_r2_a2 xrep_r2_a3 xrep_r2_u xrep_r2_b0 xrep_r2_b1 xrep_r2_b2 xrep_r2_b3 xrep_r2
   alter @b.{$rxh}.brbody[tc1] = tcx1
   alter @b.{$rxh}.brbody[tc2] = 2.7e-6
   alter @b.{$rxh}.brbody[dtemp] = 2

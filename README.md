@@ -17,13 +17,25 @@ The shaping poles are products of poly resistors and MIM capacitors, so
 untrimmed they move with the corner's R and C, and the peaking with them. The
 trim scales both poles by k, from 0.55 to 1.75 of nominal, with the code c of
 TRIM4..TRIM0 in two's complement (k = 1 + 0.028125 c below code 0, 1 + 0.05 c
-from 0 up). test_ctrl decodes the code into switches of R2's segments and of
-MIM units on the shaper's input node. The pole-zero zero stays on Rf Cf and C2
-is fixed, so the peak per fC holds. bias_dist's VREF_SH divider is switched by
-the same code, so OUT's baseline holds too. The code is found in the system
-with the detector connected, from the peaking of a 30 fC pulse at OUT, and
-every bench whose figure depends on the shaping runs the same search
+from 0 up). test_ctrl decodes the code into switches of R2's segments, of
+MIM units on the shaper's input node and of C2's own units. The pole-zero zero
+stays on Rf Cf. C2 grows with k (as 1 + 0.28 (k - 1) below code 0 and
+1 + 0.08 (k - 1) above), because the preamplifier's rise does not scale with
+the poles, so the peak per fC holds within 2 % over the codes. The shaper's
+resistors (Rs, Rpz, R2) are all res_xhigh_po, like Rf, so the gain holds over
+temperature. bias_dist's VREF_SH divider is switched by the same code, so
+OUT's baseline holds too. The code is found in the system with the detector
+connected, from the peaking of a 30 fC pulse at OUT, and every bench whose
+figure depends on the shaping runs the same search
 (`benches/inc/trim_search.ctl`).
+
+The res_xhigh_po model allows false operating points (SUM at -1 V with OUT_SH
+at the supply, R2's string at several volts outside the rails). Every
+operating point, transient, ac sweep and noise analysis whose figure counts is
+state-checked (`benches/inc/state_check.ctl`): the string's nodes inside the
+rails, OUT and OUT_SH inside their windows, and a response where a pulse was
+sent. A failing one is taken again by other paths, and a figure that still
+fails is not printed, so its row fails.
 
 The preamplifier core is drawn (`layout/preamp_core.py`) and every bench of the
 channel simulates it from its extraction. The other blocks are simulated from
@@ -134,9 +146,11 @@ Misses and open items stand in signoff/pending, which CI prints.
   1.10 us. bias_dist's divider is a copy of the shaper's string at eight
   times its resistance, switched by the same code, so its tap sits at
   1/(1 + G) for OUT_SH's baseline at every code.
-- R2 is res_xhigh_po like Rpz, so tau2 tracks Rf Cf. Rs comes first (OUT_PA
-  to the trim node) and is res_high_po: a res_xhigh_po this short on OUT_PA
-  gave a false operating point.
+- Rs, Rpz and R2 are res_xhigh_po like Rf, so tau1 and tau2 track Rf Cf and
+  the gain holds over temperature. Rs comes first (OUT_PA to the trim node).
+  The divider is res_high_po: its ratio holds over temperature and the
+  resistor corners like the string's, and long res_xhigh_po bodies there gave
+  false operating points of hundreds of volts.
 - The VF and VBP filters are their own leaf, input_filter, beside the drawn
   core. bias_dist makes POR, which bypasses the VF and VREF_SH filters for the
   first 2.3 to 3.3 ms after the reference starts.

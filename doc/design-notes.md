@@ -236,6 +236,85 @@ extracted) and from scratch decks with ideal scaling of the poles.
   two corners to first order where they move together. Not built yet; the
   temperature share still needs a run of its own.
 
+## Gain under the trim
+
+The gain spread was 25.2 % against the 20 % limit once the trim landed. The
+figures here come from `signoff sim` of one bench at the corners named
+(schematic blocks, core extracted), run on 2026-12-22 while the work went on.
+
+- **Rs as a res_high_po moved the gain with temperature.** Its body tc1 is
+  +0.51e-3 /K while Rf, Rpz and R2 are res_xhigh_po at about -2.5e-3 /K, so
+  Rf/(Rs + Rpz) and tau1/tau2 moved over temperature. Fix: Rs is a
+  res_xhigh_po like the rest of the string, restored by inc/tempco.ctl, with
+  its 4kT/R replica in the noise bench and the model's Rs term.
+- **A divider of res_xhigh_po gave false operating points of hundreds of
+  volts** (gain at ss_cold: the divider's node DL at 893 V; gain at ss_hot and
+  ff_hot: ngspice's plain Newton start overflowed the body expression of the
+  divider's 269 um device, "out of range for ^", an error that voids a run).
+  Fix: the divider stays res_high_po. Each of the string and the divider is
+  now of one type, so each ratio holds over temperature and the resistor
+  corners, and the baseline bench prints OUT_SH less VT to show it. The
+  fixture also sends every operating point straight to source stepping
+  (noopiter).
+- **The peak per fC rose with the code** (trimsweep at tt, C2 fixed, Rs of
+  the string's type, a reset before every code): 1.930 mV/fC at code -16,
+  2.236 at code 0 and 2.362 at code 15. C2 now grows with k as 1 + 0.28
+  (k - 1) below code 0 and 1 + 0.08 (k - 1) from 0 up, the two steps that
+  give the smallest largest departure from code 0 over that sweep (1.7 %
+  estimated). The units sit on the TC lines that already switch the tau1
+  units, with their switches at SUM, and R2's segments were fitted again so
+  that R2 C2 stays k times tau2 (0.9 % at worst below code 0, 0.6 % above).
+  Result: the gain over all 32 codes within 1.35 % of code 0's, the peaking
+  monotonic in steps of at most 2.49 %, 744 to 1360 ns.
+- **The share of C2 flattens the code, not the corners.** The corner models
+  pair high R with high C, so a larger share would cancel the MIM corner
+  through that pairing in simulation. Silicon's R and C vary apart, so the
+  share is set from the tt sweep alone, and the MIM corner (about +-11 %) and
+  a little temperature stay in the spread: 14.3 % (ff_cold high) at the
+  searched codes, from 2.082 mV/fC at ss_cold to 2.558 at ff_cold against
+  2.238 at tt.
+- **The trim sweep read a false state as a figure.** At code -6 with Rs of
+  the string's type the operating point had OUT_SH at 1.77 V and OUT at
+  1.15 V with no response, and the failed measure kept the previous code's
+  peaking (894 ns). The sweep had also carried each code's operating point
+  to the next (OUT 0.611 V at code -15 against 0.624 V from a reset). Fix:
+  the state check below, and a reset before every code.
+- **False states of the resistor models at every corner.** Source stepping
+  landed on states with R2's string outside the rails: SUM at -1 V with
+  OUT_SH at the supply (the planted case reproduces it), or 3 to 4 V across
+  the U segment with OUT_SH near 0 V (ff_hot code 0, ss_hot code -10, ss_cold
+  code -12). Fixes, in the order they were found:
+  - inc/state_check.ctl checks the string, the divider, OUT_SH and OUT after
+    every operating point and transient whose figure counts, and a response
+    where a pulse was sent. A failing one is retaken with the string held
+    near its levels for a first operating point and then released, with
+    Newton iterations from there, and then with the held point in 50 fixed
+    source steps. A figure that still fails is not printed.
+  - Nodesets on the string's nodes (in the shaper, beside those on X and
+    SUM) cleared ff_hot's code 0.
+  - The transient's own operating point still landed on the 4 V state at
+    ss_cold code -12 where a plain operating point of the same circuit was
+    real, and neither retake moved it. The U segment was 0.95 um long at
+    1.41 um wide. Drawn 5.73 um wide (4.0 um long), with the other trim
+    segments and Rs at the same width, the transient was real on its first
+    path, and every bench then took every state on its first path at all
+    five corners.
+  - The ac and noise analyses solve their own operating point, and at
+    ss_cold the shaper loop's was false (SUM at -0.54 V, loop gain 1e-16)
+    while the operating point just before was real; at ss_hot the noise
+    analysis's gave an ENC of 198 e. Fix: the option keepopinfo keeps those
+    operating points, the benches check them, and ngspice starts them by
+    Newton iterations from the checked one.
+- **An option line with srcsteps=0 turned source stepping off**, and every
+  operating point failed. The paths name srcsteps=1 for ngspice's adaptive
+  source stepping.
+- **The power-up ramp at ff_cold ended on a false state** (SUM at 2.16 V, OUT
+  at 0 V, before the trim segments were widened). The ramp's last point is
+  now state-checked, and a failing ramp is taken again by gear. The deck's
+  reference operating point keeps ngspice's default start: solved by source
+  stepping it put the GOhm nodes at another state, 7 to 20 mV away at OUT,
+  which is the open question of the channel's rest state.
+
 ## Bias filters and power-up
 
 - **VF and VREF_SH hung on 0.2 to 0.6 TOhm**, below what leakage and gmin
