@@ -35,7 +35,7 @@ end
 if $st_ok = 1
   set lgout = out_pa
   set lgfb = fb
-  .include inc/loopgain.ctl
+  .include inc/state_loopgain.ctl
   if $lg_ok = 1
     let pm_deg = pmv
     let crossover_mhz = fcv/1e6

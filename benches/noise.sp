@@ -41,16 +41,32 @@ if $trim_ok = 1
 end
 if $st_ok = 1
   .include inc/xhigh_noise.ctl
-  * the integrated noise is the current plot after noise; plot names count
-  * every analysis of the run, the search's transients too
-  noise v(out) idet dec 20 1 100meg 1
-  * the operating point that .noise kept, two plots back, state-checked
-  set nz_plot = $curplot
-  setplot previous
-  setplot previous
-  .include inc/state_check.ctl
-  set st_ok = $sc_ok
-  setplot $nz_plot
+  * The integrated noise is the current plot after noise, and the operating
+  * point that noise kept lies two plots back; it is state-checked, and
+  * retaken on the paths of inc/state_loopgain.ctl.
+  set nz_ok = 0
+  foreach nz_path 1 2 3
+    if $nz_ok = 0
+      if $nz_path = 2
+        option noopiter srcsteps=1 gminsteps=0
+      end
+      if $nz_path = 3
+        set st_srcsteps = 1
+        .include inc/state_held.ctl
+      end
+      noise v(out) idet dec 20 1 100meg 1
+      set nz_plot = $curplot
+      setplot previous
+      setplot previous
+      .include inc/state_check.ctl
+      set nz_ok = $sc_ok
+      setplot $nz_plot
+      if $nz_ok = 1
+        echo state: noise analysis taken on path $nz_path
+      end
+    end
+  end
+  set st_ok = $nz_ok
 end
 if $st_ok = 0
   echo state: the operating point of the noise analysis failed the state check

@@ -7,7 +7,10 @@ read a second time (C1, C2), the first cut was reviewed once it stood at tt
 read once built (S1 to S3). The complete channel was reviewed once it met its
 rows (R9 onwards), and the trim that it asked for was reviewed before it was
 built (T1 to T5). Of the complete channel's findings, R9, R10 and R13 are
-built and listed here; R11, R12, R14 and R15 are not built yet.
+built and listed here; R11, R12, R14 and R15 are not built yet. The trimmed
+channel was reviewed once it landed (R16 to R20), and the gain revision
+before it was built (V1 to V3); R16 to R19, V1 and V3 are built and listed
+here, and R20 and V2 (a code change that settles) are not built yet.
 
 Each case below names the test or run that covers it. Unless a line says
 otherwise, its figures come from the CI run of ``make test`` on a clean
@@ -15,7 +18,8 @@ clone at commit a54c359: ``signoff/parcel.toml`` ended SIGNOFF OPEN (every
 miss on signoff/pending), with the preamplifier core extracted from its
 layout and every other block from its schematic, over the five corners, with
 res_xhigh_po's temperature coefficient restored; ``signoff/preamp_core.toml``
-ended SIGNOFF PASS in the same run.
+ended SIGNOFF PASS in the same run. The figures of R9, T1, T2, T4 and R16
+onwards come from the later CI run named in the line.
 
 Severity: high is a product that fails its specification or its users, medium
 is a figure that could move past its limit unseen, low is a matter of method.
@@ -333,3 +337,83 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - logic_reset with TRIM at z; openpins
      - as R13 (missed at ss_hot on pins_open_gain); logic_reset 0; supply
        power 3.86 mW at tt with the pull-downs in place (row 4 mW)
+   * - R16
+     - Rs was not of the string's resistor type, so the gain moved with
+       temperature: Rs a res_high_po (body tc1 +0.51e-3 /K), Rf, Rpz and R2
+       res_xhigh_po; at a fixed code the gain fell 15.0 % from ss_cold to
+       ss_hot, and the spread was 25.2 %
+     - high
+     - Rs a res_xhigh_po like the rest of the string, 5.73 um wide, with its
+       tempco restored (inc/tempco.ctl) and its 4kT/R in the noise bench and
+       the model
+     - gain_spread_pct at every corner; enc, model
+     - met: spread 14.34 % (goal 20 %), 2.082 mV/fC at ss_cold, 2.012 at
+       ss_hot, 2.558 at ff_cold and 2.528 at ff_hot against 2.238 at tt, at
+       the codes -14, -10, 7 and 12; ENC 2239 to 3264 e; model within 0.14
+       to 0.60 %
+   * - R17
+     - the gain depended on the code: about k^0.17 at tt (1.93 mV/fC at code
+       -16, 2.36 at code 15), so the code added to the MIM corner
+     - high
+     - part of tau2 trimmed by switched C2 units on the TC lines, 1 + 0.28
+       (k - 1) below code 0 and 1 + 0.08 (k - 1) above, sized from a fresh
+       tt sweep to flatten the code, not to cancel the MIM corner; R2's
+       segments fitted again so that R2 C2 stays k tau2
+     - trimsweep at tt (trim_gain_flat, trim_monotonic, trim_step);
+       gain_spread_pct
+     - met: gain within 1.35 % of code 0's over the 32 codes (row 3 %);
+       peaking monotonic in steps of at most 2.49 %, 744 to 1360 ns; the
+       chosen codes -14 to 12 inside the range (ss_cold at k 0.61 against
+       the 0.55 floor)
+   * - R18
+     - a false operating point could be taken for a figure: the search's
+       guard caught only OUT under 0.2 V and the final transients had none
+     - high
+     - inc/state_check.ctl after every operating point, transient, ac sweep
+       and noise analysis whose figure counts (the string and the divider
+       inside the rails, OUT_SH and OUT in their windows, a response where a
+       pulse was sent); retakes from the string held near its levels, then
+       released; a figure that still fails is not printed. Nodesets on the
+       string, and trim segments and Rs drawn 5.73 um wide, so that no
+       segment is shorter than 4 um
+     - state_check_planted_op, state_check_planted_tran (SUM held at -1 V:
+       caught on every path), state_check_real_op, state_check_real_tran;
+       gain_codes_taken at ss_hot
+     - met: the planted state caught by both checks, the released channel
+       passed on the first path; the gain deck at ss_hot took a figure at
+       every code of -12 to -8 (1.997 to 2.023 mV/fC, 952 to 1031 ns); every
+       figure of the run's channel benches came from the first path
+   * - R19
+     - the replica divider did not follow the shaper's G: an all-res_high_po
+       divider against a mixed string put OUT_SH 21 to 26 mV off VT at the
+       cold corners; the trim sweep carried each code's operating point to
+       the next
+     - medium
+     - the string is now all res_xhigh_po and the divider all res_high_po,
+       so each ratio holds over temperature and the resistor corners (a
+       divider of the string's type gave false operating points of
+       hundreds of volts); the sweep resets before every code
+     - divider_follows (baseline bench, OUT_SH less VT); out_baseline_low,
+       out_sh_headroom; trimsweep
+     - met: OUT_SH within 3.7 to 10.3 mV of VT; OUT baseline at least
+       0.528 V and OUT_SH at least 0.359 V below VDD; over every code at tt
+       OUT at least 0.626 V
+   * - V1
+     - one power law of C2 could not flatten the code sweep: the tt gain's
+       local exponent falls from 0.26 at the short end to 0.085 at the long
+       end
+     - medium
+     - one C2 step for each half of the code, as R17
+     - trim_gain_flat at tt
+     - met, as R17
+   * - V3
+     - a retake from a reset repeats a false state, because ngspice is
+       deterministic
+     - high
+     - the retakes take other paths (the held operating point and Newton
+       iterations from it, fixed source steps, gear); the log names the path
+       of each figure ("state: ... taken on path N")
+     - gain_codes_taken; the run's logs
+     - met, as R18; where the paths could not help (the transient's own
+       operating point at ss_cold code -12 with a 0.95 um segment), the fix
+       was the segment's width

@@ -62,6 +62,7 @@ README_ROWS = [
     ("trim_step", "T2 largest peaking step between codes (%)", "<= 3, tt", True),
     ("trim_span_low", "T2 peaking at code -16 (ns), stretch", "tt", None),
     ("trim_span_high", "T2 peaking at code 15 (ns), stretch", "tt", None),
+    ("trim_gain_flat", "R17 gain at any code against code 0 (%)", "<= 3, tt", True),
     ("trim_out_baseline", "T1 lowest OUT baseline, every code (V)", ">= 0.45, tt", False),
     ("trim_outsh_headroom", "T1 VDD - highest OUT_SH, every code (V)", ">= 0.15, tt", False),
     ("pins_pulldown", "R13/T5 pull-down current, pin at VDD (uA)", "<= 1", True),
@@ -69,16 +70,25 @@ README_ROWS = [
     ("pins_open_mode", "R13 undriven pin states in test mode", "0", True),
     ("pins_open_gain", "R13/T5 gain, pins undriven against low (%)", "<= 0.5", True),
     ("pins_open_baseline", "R13/T5 OUT baseline, pins undriven against low (mV)", "<= 1", True),
+    ("divider_follows", "R19 OUT_SH less VT, no leak (mV), stretch", "", None),
+    ("gain_codes_taken", "R18 gain codes -12..-8 with a real state", ">= 5, ss_hot", False),
+    ("state_check_planted_op", "R18 planted false state caught, op (1 = yes)", ">= 1, tt", False),
+    ("state_check_planted_tran", "R18 planted false state caught, transient (1 = yes)", ">= 1, tt", False),
+    ("state_check_real_op", "R18 real state passed, op (1 = yes)", ">= 1, tt", False),
+    ("state_check_real_tran", "R18 real state passed, transient (1 = yes)", ">= 1, tt", False),
 ]
 WORSE = {row: worse for row, _, _, worse in README_ROWS}
 
 # rows whose figures are codes or counts
-COUNTED_ROWS = {"trim_code", "trim_monotonic", "pins_open_high", "pins_open_mode"}
+COUNTED_ROWS = {"trim_code", "trim_monotonic", "pins_open_high", "pins_open_mode", "gain_codes_taken",
+                "state_check_planted_op", "state_check_planted_tran", "state_check_real_op",
+                "state_check_real_tran"}
 
 # the trim sweep's vectors, in the order of its wrdata
 SWEEP_VECTORS = ["tpeak_ns", "gain_mv_per_fc", "out_v", "out_sh_v"]
 TRIM_CODES = range(-16, 16)
 TAU1_US, TAU2_US = 0.30, 1.10
+C2_PF, C2_SHARE_BELOW, C2_SHARE_ABOVE = 9.22, 0.28, 0.08
 LIMITS = "signoff/parcel.limits.toml"
 
 # what a sign-off run of the channel reads from the tree
@@ -300,14 +310,21 @@ def model_table(models):
 
 
 def trim_table(sweep):
-    lines = ["| code | TRIM4..TRIM0 | k | tau1 (us) | tau2 (us) | peaking at tt (ns) | gain at tt (mV/fC) |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| code | TRIM4..TRIM0 | k | tau1 (us) | tau2 (us) | C2 (pF) | peaking at tt (ns) "
+             "| gain at tt (mV/fC) |",
+             "|---|---|---|---|---|---|---|---|"]
     for code in TRIM_CODES:
         scale = pole_scale(code)
         tpeak, gain = sweep[code][0], sweep[code][1]
         lines.append(f"| {code} | {code & 31:05b} | {scale:.4g} | {TAU1_US * scale:.3f} | {TAU2_US * scale:.3f} "
-                     f"| {tpeak:.0f} | {gain:.3g} |")
+                     f"| {c2_pf(scale):.2f} | {tpeak:.0f} | {gain:.3g} |")
     return "\n".join(lines)
+
+
+def c2_pf(scale):
+    """C2 as drawn at the pole scale k: its share of the trim on each side of code 0."""
+    share = C2_SHARE_BELOW if scale < 1 else C2_SHARE_ABOVE
+    return C2_PF * (1 + share * (scale - 1))
 
 
 def trim_sentence(values, sweep):
@@ -315,7 +332,8 @@ def trim_sentence(values, sweep):
     rises = "rises at every step" if figure(values, "trim_monotonic", "tt") >= 1 else "does not rise at every step"
     text = (f"At tt the peaking {rises} of the code, by at most {figure(values, 'trim_step', 'tt'):.2f} % "
             f"a step, from {sweep[-16][0]:.0f} ns at code -16 to {sweep[15][0]:.0f} ns at code 15. "
-            f"Over all 32 codes the gain stays within {min(gains):.3g} to {max(gains):.3g} mV/fC, OUT's "
+            f"Over all 32 codes the gain stays within {min(gains):.3g} to {max(gains):.3g} mV/fC, within "
+            f"{figure(values, 'trim_gain_flat', 'tt'):.2f} % of code 0's, OUT's "
             f"baseline at or above {figure(values, 'trim_out_baseline', 'tt'):.3f} V and the highest OUT_SH "
             f"baseline {figure(values, 'trim_outsh_headroom', 'tt'):.3f} V below VDD (trimsweep bench).")
     return textwrap.fill(text, 78)
@@ -526,14 +544,18 @@ TRIM4..TRIM0 set a two's-complement code c from -16 to 15, and code 0 (every
 pin low) is the nominal setting. The code scales both shaping poles by k,
 which is 1 + 0.028125 c below code 0 (down to 0.55) and 1 + 0.05 c from code 0
 up (up to 1.75). tau1 = (Rs || Rpz)(Cpz + Cx) grows with switched MIM units
-Cx, and tau2 = R2 C2 with switched segments of R2, whose switches test_ctrl
-decodes from the code. The pole-zero zero stays on Rpz Cpz = Rf Cf and C2 is
-fixed, so the peak per fC holds at every code. The shaper's DC gain
-R2/(Rs + Rpz) = 2k moves with the code, and bias_dist's VREF_SH divider, a
-copy of the shaper's resistor string switched by the same code, follows it to
-hold OUT's baseline. Part of the peaking (the preamplifier's rise at 250 pF,
+Cx, and tau2 = R2 C2 with switched MIM units of C2 and switched segments of
+R2, whose switches test_ctrl decodes from the code. The pole-zero zero stays
+on Rpz Cpz = Rf Cf. Part of the peaking (the preamplifier's rise at 250 pF,
 the shaper's op-amp and the output pole) does not scale with k, so the
-peaking changes by a smaller ratio than k.
+peaking changes by a smaller ratio than k, and at a fixed C2 the peak per fC
+would grow with k. C2 therefore grows with k too, as 1 + 0.28 (k - 1) below
+code 0 and 1 + 0.08 (k - 1) from code 0 up, and R2 takes the rest of tau2.
+These steps flatten the gain over the codes at tt. They are not set to
+cancel the MIM corner, because silicon's R and C do not vary together as the
+corner models do. The shaper's DC gain R2/(Rs + Rpz) moves with the code,
+and bias_dist's VREF_SH divider, a copy of the shaper's resistor string
+switched by the same code, follows it to hold OUT's baseline.
 
 The table gives tau1 and tau2 as drawn (k times 0.30 and 1.10 us, which move
 with the corner's R and C), and the peaking and gain at tt from the trimsweep

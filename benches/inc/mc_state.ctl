@@ -12,20 +12,25 @@ if $trim_ok = 1
   alter @vten[dc] = $vsupply
   set st_tag = "mismatch state in test mode"
   .include state_op.ctl
-  alter @vten[dc] = 0
 end
 if $st_ok = 1
   let it = 100*abs(i(vimon))
   set st_itail = $&it
+  * back in detector mode, checked again before the loop-gain sweeps
+  alter @vten[dc] = 0
+  set st_tag = "mismatch state in detector mode"
+  .include state_op.ctl
+end
+if $st_ok = 1
   * the gain at the state's code, from its trim search's transient
   set st_gain = $trim_gain
-  .include loopgain.ctl
+  .include state_loopgain.ctl
   set st_ok = $lg_ok
 end
 if $st_ok = 1
   set st_pm250 = $&pmv
   alter cdet = 10p
-  .include loopgain.ctl
+  .include state_loopgain.ctl
   set st_ok = $lg_ok
 end
 if $st_ok = 1

@@ -303,8 +303,12 @@ figures here come from `signoff sim` of one bench at the corners named
     ss_cold the shaper loop's was false (SUM at -0.54 V, loop gain 1e-16)
     while the operating point just before was real; at ss_hot the noise
     analysis's gave an ENC of 198 e. Fix: the option keepopinfo keeps those
-    operating points, the benches check them, and ngspice starts them by
-    Newton iterations from the checked one.
+    operating points, and the benches check them. Each is started by Newton
+    iterations from the checked operating point before it, then retaken by
+    source stepping and from the held point. Newton iterations alone were
+    not enough: in the CI run at 63caa28 a mismatch sample at ss_hot (sample
+    15) went from a real detector-mode state to one with R2's string at
+    630 V, and voided the mismatch row; source stepping took it.
 - **An option line with srcsteps=0 turned source stepping off**, and every
   operating point failed. The paths name srcsteps=1 for ngspice's adaptive
   source stepping.
