@@ -194,8 +194,8 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - medium
      - every bias output read 50 us after the ramp
      - startup (row 2 %)
-     - missed at ss_hot since the trim, in signoff/pending: VREF_SH 2.11 %
-       off (row 2 %), the other corners 1.05 % at most
+     - missed at ss_hot since the trim, in signoff/pending: VREF_SH 2.24 %
+       off (row 2 %), the other corners 1.56 % at most (CI run at c63e492)
    * - R8
      - cells opened with summaries, comments were prose, docs/ and a
        configuration named people
@@ -241,8 +241,9 @@ is a figure that could move past its limit unseen, low is a matter of method.
        the zero kept on Rf Cf; every bench that depends on the shaping finds
        its own code from OUT with 250 pF at IN; the locked row enc_peaking
      - enc_peaking (gain.tpeak_ns, 950 to 1050 ns, every corner), trim_code
-     - met: 990 to 1011 ns (codes tt 0, ss_cold -13, ss_hot -11, ff_cold 9,
-       ff_hot 10); ENC 2231 to 3273 e at the trimmed codes. In the run at
+     - met (CI run at c63e492): 992 to 1009 ns (codes tt 0, ss_cold -14,
+       ss_hot -10, ff_cold 7, ff_hot 12); ENC 2239 to 3264 e at the trimmed
+       codes. In the run at
        18b7a55 the search took false operating points at ss_hot (OUT at
        0.5 uV, R2's string at +16 and -15 V) for peaking times and kept code
        -4 (1162 ns); a step with OUT under 0.2 V is now taken again from a
@@ -268,28 +269,28 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - openpins (pins open, at VDD/2 through 1 GOhm, released from VDD and
        VDD/2: pins_pulldown, pins_open_high, pins_open_mode, pins_open_gain,
        pins_open_baseline); logic_reset with the pins undriven
-     - missed at ss_hot, in signoff/pending: pull-down 0.19 to
-       0.67 uA (0.34 uA at tt); no undriven state read high or in test mode;
-       OUT baseline within 0.34 mV of the driven case; gain within 0.54 %,
-       over the 0.5 % row at ss_hot (0.43 % at ss_cold); logic_reset 0
+     - met (CI run at c63e492): pull-down 0.19 to 0.67 uA (0.34 uA at tt);
+       no undriven state read high or in test mode; OUT baseline within
+       0.1 mV of the driven case; gain within 0.32 % (0.54 % at ss_hot in
+       the run at a54c359, the solver's tolerance at the GOhm nodes, since
+       the operating points go straight to source stepping); logic_reset 0
    * - T1
      - the trim moved the gain or the baseline: with the zero on Rf Cf and G
        fixed, a pole scale k changes the peak by about 1/k (+29 % at ss_cold
        on a 0.7 stop, -22 % at ff_hot on 1.4); trimming Rs and R2 instead
        moves G to 1.58 at ss_cold and OUT's baseline to 0.38 V
      - high
-     - C2 fixed and R2 trimmed, so G = 2k; bias_dist's VREF_SH divider an
+     - R2 and C2 trimmed together (R17); bias_dist's VREF_SH divider an
        eight-times copy of the shaper's string, switched by the same code.
        The VREF_SH bypass is not re-engaged on a code change; the datasheet
        asks the integrator to wait about 1 s
      - gain rows and baseline rows at the trimmed code, every corner;
        trimsweep at tt (trim_out_baseline, trim_outsh_headroom)
-     - missed, in signoff/pending: gain spread 25.2 % (goal 20 %), from
-       2.80 mV/fC at ff_cold (code 9; 2.50 untrimmed in the run at 009be7c)
-       and 1.76 at ss_hot (code -11) against 2.24 at tt. OUT baseline at
-       least 0.543 V and OUT_SH at least 0.344 V below VDD at the trimmed
-       codes; over every code at tt, OUT at least 0.611 V and OUT_SH 0.546 V
-       below VDD
+     - met (CI run at c63e492): gain spread 14.3 % (goal 20 %), 2.56 mV/fC
+       at ff_cold and 2.01 at ss_hot against 2.24 at tt (25.2 % in the run
+       at a54c359, before R16 and R17). OUT baseline at least 0.528 V and
+       OUT_SH at least 0.359 V below VDD at the trimmed codes; over every
+       code at tt, OUT at least 0.626 V and OUT_SH 0.535 V below VDD
    * - T2
      - range and code width fell short: about 360 ns of the peaking does not
        scale with the poles, so ff_hot needs k of 1.56 and reached 935 ns on
@@ -300,8 +301,9 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - enc_peaking at every corner; trimsweep at tt (trim_monotonic,
        trim_step, trim_span_low, trim_span_high); planted fault
        shaper_trim_swap must fail trim_monotonic
-     - met: monotonic over the 32 codes at tt, steps of at most 2.56 %,
-       740 to 1363 ns; the chosen codes (-13 to 10) lie inside the range;
+     - met (CI run at c63e492): monotonic over the 32 codes at tt, steps of
+       at most 2.49 %, 744 to 1360 ns; the chosen codes (-14 to 12, and -15
+       to -9 over the mismatch samples) lie inside the range;
        shaper_trim_swap caught. In the run at 18b7a55 the sweep ran without
        its detector pulse and measured nothing
    * - T3
@@ -323,11 +325,10 @@ is a figure that could move past its limit unseen, low is a matter of method.
        starts from its own run's nominal code and slope; coarse loop-gain
        sweeps in the mismatch bench
      - CI under 30 min
-     - met here, open on the project's CI machine (ci-cpu-time in
-       signoff/pending): the whole CI run on a clean clone took 18.8 min and
-       117 min of CPU on 8 cores; the project's CI run at 280d463 took 43 min
-       and 280 min of CPU on its own machine. A search takes 1 to 4
-       transients
+     - met: the CI run on a clean clone at c63e492 with an empty HOME took
+       17.8 min and 109 min of CPU on 8 cores, and the project's CI run at
+       e1db131 16.8 min and 99.6 min; ci-cpu-time left signoff/pending. A
+       search takes 1 to 4 transients
    * - T5
      - TRIM had no state when undriven: before the register drives it the
        code floats, with up to 1/k of gain error, switch gates at mid-rail
@@ -335,8 +336,8 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - high
      - a pull-down on each TRIM pin, as on TEST_EN (R13)
      - logic_reset with TRIM at z; openpins
-     - as R13 (missed at ss_hot on pins_open_gain); logic_reset 0; supply
-       power 3.86 mW at tt with the pull-downs in place (row 4 mW)
+     - as R13; logic_reset 0; supply power 3.86 mW at tt with the
+       pull-downs in place (row 4 mW)
    * - R16
      - Rs was not of the string's resistor type, so the gain moved with
        temperature: Rs a res_high_po (body tc1 +0.51e-3 /K), Rf, Rpz and R2
@@ -347,10 +348,10 @@ is a figure that could move past its limit unseen, low is a matter of method.
        tempco restored (inc/tempco.ctl) and its 4kT/R in the noise bench and
        the model
      - gain_spread_pct at every corner; enc, model
-     - met: spread 14.34 % (goal 20 %), 2.082 mV/fC at ss_cold, 2.012 at
-       ss_hot, 2.558 at ff_cold and 2.528 at ff_hot against 2.238 at tt, at
-       the codes -14, -10, 7 and 12; ENC 2239 to 3264 e; model within 0.14
-       to 0.60 %
+     - met (CI run at c63e492): spread 14.34 % (goal 20 %), 2.082 mV/fC at
+       ss_cold, 2.012 at ss_hot, 2.558 at ff_cold and 2.528 at ff_hot
+       against 2.238 at tt, at the codes -14, -10, 7 and 12; ENC 2239 to
+       3264 e; model within 0.14 to 0.60 %
    * - R17
      - the gain depended on the code: about k^0.17 at tt (1.93 mV/fC at code
        -16, 2.36 at code 15), so the code added to the MIM corner
@@ -361,7 +362,8 @@ is a figure that could move past its limit unseen, low is a matter of method.
        segments fitted again so that R2 C2 stays k tau2
      - trimsweep at tt (trim_gain_flat, trim_monotonic, trim_step);
        gain_spread_pct
-     - met: gain within 1.35 % of code 0's over the 32 codes (row 3 %);
+     - met (CI run at c63e492): gain within 1.35 % of code 0's over the 32
+       codes (row 3 %);
        peaking monotonic in steps of at most 2.49 %, 744 to 1360 ns; the
        chosen codes -14 to 12 inside the range (ss_cold at k 0.61 against
        the 0.55 floor)
@@ -379,10 +381,13 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - state_check_planted_op, state_check_planted_tran (SUM held at -1 V:
        caught on every path), state_check_real_op, state_check_real_tran;
        gain_codes_taken at ss_hot
-     - met: the planted state caught by both checks, the released channel
-       passed on the first path; the gain deck at ss_hot took a figure at
-       every code of -12 to -8 (1.997 to 2.023 mV/fC, 952 to 1031 ns); every
-       figure of the run's channel benches came from the first path
+     - met (CI run at c63e492): the planted state caught by both checks,
+       the released channel passed on the first path; the gain deck at
+       ss_hot took a figure at every code of -12 to -8 (1.997 to
+       2.023 mV/fC, 952 to 1031 ns). Every state outside the mismatch run
+       was taken on the first path; 7 of the 80 mismatch samples took one on
+       the second, and one sample's loop gain was taken by source stepping
+       after its sweeps' own operating point failed the check
    * - R19
      - the replica divider did not follow the shaper's G: an all-res_high_po
        divider against a mixed string put OUT_SH 21 to 26 mV off VT at the
@@ -395,7 +400,8 @@ is a figure that could move past its limit unseen, low is a matter of method.
        hundreds of volts); the sweep resets before every code
      - divider_follows (baseline bench, OUT_SH less VT); out_baseline_low,
        out_sh_headroom; trimsweep
-     - met: OUT_SH within 3.7 to 10.3 mV of VT; OUT baseline at least
+     - met (CI run at c63e492): OUT_SH within 3.7 to 10.3 mV of VT; OUT
+       baseline at least
        0.528 V and OUT_SH at least 0.359 V below VDD; over every code at tt
        OUT at least 0.626 V
    * - V1

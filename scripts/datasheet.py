@@ -79,6 +79,9 @@ README_ROWS = [
 ]
 WORSE = {row: worse for row, _, _, worse in README_ROWS}
 
+# the gain's rows, one a corner, which the table shows as one row "gain"
+GAIN_ROWS = {f"gain_{corner}" for corner in CORNERS}
+
 # rows whose figures are codes or counts
 COUNTED_ROWS = {"trim_code", "trim_monotonic", "pins_open_high", "pins_open_mode", "gain_codes_taken",
                 "state_check_planted_op", "state_check_planted_tran", "state_check_real_op",
@@ -114,7 +117,7 @@ def read_values(path):
             except (TypeError, ValueError):
                 continue
             corner = re.split(r"[ ,]", line["where"])[0]
-            row = "gain" if line["row"].startswith("gain_") else line["row"]
+            row = "gain" if line["row"] in GAIN_ROWS else line["row"]
             key = (row, corner)
             worse = WORSE.get(row)
             if key not in values or (worse is True and value > values[key]) \
@@ -557,9 +560,9 @@ corner models do. The shaper's DC gain R2/(Rs + Rpz) moves with the code,
 and bias_dist's VREF_SH divider, a copy of the shaper's resistor string
 switched by the same code, follows it to hold OUT's baseline.
 
-The table gives tau1 and tau2 as drawn (k times 0.30 and 1.10 us, which move
-with the corner's R and C), and the peaking and gain at tt from the trimsweep
-bench, a 30 fC detector pulse into 250 pF at each code.
+The table gives tau1, tau2 and C2 as drawn (tau1 and tau2 are k times 0.30
+and 1.10 us, and move with the corner's R and C), and the peaking and gain at
+tt from the trimsweep bench, a 30 fC detector pulse into 250 pF at each code.
 
 {trim_table(sweep)}
 

@@ -12,7 +12,7 @@ input transconductance and the loop's crossover follow temperature far less
 than with a fixed bias current. A production tester drives a test mode
 through two pins.
 
-Every figure below comes from the sign-off run of 2026-12-22 at commit a54c359 (signoff/parcel.toml, in
+Every figure below comes from the sign-off run of 2026-12-23 at commit c63e492 (signoff/parcel.toml, in
 build/signoff/parcel), unless it says otherwise. "ext. core" marks the channel
 simulated with the preamplifier core from its extracted layout and the other
 blocks from their schematics (the sign-off tool labels such runs "schematic"),
@@ -58,7 +58,7 @@ TEST_EN and each TRIM pin have an internal pull-down to VSS, which draws at
 most 0.67 uA from a pin driven to VDD (0.34 uA at tt). A pin left open, held
 at VDD/2 through 1 GOhm or released from VDD or VDD/2 reads low, so an
 undriven channel is in detector mode at code 0. With the pins undriven, the
-gain moves by at most 0.54 % and the OUT baseline by at most 0.34 mV against
+gain moves by at most 0.32 % and the OUT baseline by at most 0.099 mV against
 the pins driven low (openpins bench, every corner).
 
 ## Operating conditions
@@ -75,27 +75,27 @@ the pins driven low (openpins bench, every corner).
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| ENC | 250 pF, 1 us peaking, trimmed code | 2231 | 2737 | 3273 | e rms | ext. core |
-| ENC, model | 250 pF, block benches at the same corner and code | 2227 | 2746 | 3282 | e rms | model |
-| model against transistors, ENC | every corner |  | 0.351 | 0.583 | % | model |
-| charge gain at OUT | 30 fC into 250 pF, trimmed code | 1.76 | 2.24 | 2.8 | mV/fC | ext. core |
-| peaking time | 30 fC into 250 pF, trimmed code | 990 | 1005 | 1011 | ns | ext. core |
-| OUT_PA rise, 10 to 90 % | 250 pF | 254 | 301 | 356 | ns | ext. core |
-| integral nonlinearity | 3 to 120 fC, of the 120 fC response |  | 0.032 | 0.0898 | % | ext. core |
+| ENC | 250 pF, 1 us peaking, trimmed code | 2239 | 2741 | 3264 | e rms | ext. core |
+| ENC, model | 250 pF, block benches at the same corner and code | 2236 | 2752 | 3274 | e rms | model |
+| model against transistors, ENC | every corner |  | 0.413 | 0.599 | % | model |
+| charge gain at OUT | 30 fC into 250 pF, trimmed code | 2.01 | 2.24 | 2.56 | mV/fC | ext. core |
+| peaking time | 30 fC into 250 pF, trimmed code | 992 | 1001 | 1009 | ns | ext. core |
+| OUT_PA rise, 10 to 90 % | 250 pF | 252 | 301 | 358 | ns | ext. core |
+| integral nonlinearity | 3 to 120 fC, of the 120 fC response |  | 0.0186 | 0.0526 | % | ext. core |
 | response to 120 fC | 250 pF |  | 268 |  | mV | ext. core |
-| OUT baseline | -10 to +10 nA at IN | 0.543 | 0.586 | 0.586 | V | ext. core |
-| phase margin | 10 and 250 pF at IN | 71.0 | 74.9 | 78.7 | deg | ext. core |
-| phase margin | IN open (1 pF) | 73.8 | 76.5 |  | deg | ext. core |
-| test-pulse prediction error | 3 to 120 fC, one calibration at 30 fC |  | 0.0547 | 0.168 | % | ext. core |
+| OUT baseline | -10 to +10 nA at IN | 0.528 | 0.586 | 0.604 | V | ext. core |
+| phase margin | 10 and 250 pF at IN | 70.8 | 74.9 | 78.9 | deg | ext. core |
+| phase margin | IN open (1 pF) | 73.9 | 76.5 |  | deg | ext. core |
+| test-pulse prediction error | 3 to 120 fC, one calibration at 30 fC |  | 0.0914 | 0.156 | % | ext. core |
 | supply power | idle, tt |  | 3.86 |  | mW | ext. core |
 | pull-down current, TEST_EN and each TRIM pin | pin at VDD | 0.187 | 0.342 | 0.672 | uA | ext. core |
-| input gm over -40 to 85 C | tt, constant-gm reference |  | 9.46 |  | % | ext. core |
-| input gm over -40 to 85 C | tt, fixed bias current (bench) |  | 27.4 |  | % | ext. core |
-| crossover over -40 to 85 C | 250 pF, constant-gm reference |  | 7.25 |  | % | ext. core |
-| crossover over -40 to 85 C | 250 pF, fixed bias current (bench) |  | 24.2 |  | % | ext. core |
+| input gm over -40 to 85 C | tt, constant-gm reference |  | 9.67 |  | % | ext. core |
+| input gm over -40 to 85 C | tt, fixed bias current (bench) |  | 27.6 |  | % | ext. core |
+| crossover over -40 to 85 C | 250 pF, constant-gm reference |  | 7.68 |  | % | ext. core |
+| crossover over -40 to 85 C | 250 pF, fixed bias current (bench) |  | 24.8 |  | % | ext. core |
 | mismatch yield | 40 samples, ss, 1.62 V, -40 and 85 C | 1 |  | 1 | share | ext. core |
 | reference start-up, IREF ratio | 10 us supply ramp | 1 | 1 | 1 |  | ext. core |
-| OUT 10 ms after power-up | 10 us supply ramp |  | 0.0479 | 0.0854 | mV | ext. core |
+| OUT 10 ms after power-up | 10 us supply ramp |  | 0.0472 | 0.0689 | mV | ext. core |
 | test logic bench failures | every input sequence |  | 0 |  |  | RTL |
 | routed test logic slack | slow and fast Liberty, 5 % derate | 2.29 |  |  | ns | routed |
 
@@ -113,15 +113,15 @@ parameters from block benches at each corner (the preamplifier's
 transimpedance and input noise at 10 and 250 pF, the shaper's transfer and
 noise, Rf and the shaper's resistors from replicas with the kit's tempco),
 and integrates its densities through its own transfer function. At tt it
-gives 2746 e against the transistors' 2737 e.
+gives 2752 e against the transistors' 2741 e.
 
 | corner | ENC model (e) | ENC transistors (e) | white (nV/rtHz) | 1/f at 1 kHz (nV/rtHz) | Cs (pF) | Cf (pF) | Rf (MOhm) | GBW (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2746 | 2737 | 1.63 | 10.8 | 8.5 | 0.519 | 1.99 | 283 |
-| ss_cold | 2485 | 2480 | 1.48 | 9.9 | 8.9 | 0.583 | 2.72 | 237 |
-| ss_hot | 3282 | 3273 | 1.94 | 12.0 | 8.9 | 0.582 | 1.96 | 208 |
-| ff_cold | 2227 | 2231 | 1.32 | 9.4 | 8.8 | 0.458 | 1.98 | 372 |
-| ff_hot | 2954 | 2937 | 1.73 | 11.3 | 8.6 | 0.459 | 1.48 | 324 |
+| tt | 2752 | 2741 | 1.63 | 10.8 | 8.5 | 0.519 | 1.99 | 283 |
+| ss_cold | 2473 | 2466 | 1.48 | 9.9 | 8.9 | 0.583 | 2.72 | 239 |
+| ss_hot | 3274 | 3264 | 1.94 | 12.0 | 8.9 | 0.582 | 1.96 | 206 |
+| ff_cold | 2236 | 2239 | 1.31 | 9.4 | 8.8 | 0.459 | 1.98 | 385 |
+| ff_hot | 2956 | 2938 | 1.73 | 11.3 | 8.6 | 0.458 | 1.48 | 320 |
 
 ![ENC against peaking time and detector capacitance](enc_sweep.png)
 
@@ -143,10 +143,10 @@ Input gm and loop crossover at 250 pF against temperature at tt, for the
 channel and for the same channel fed from a fixed bias current equal to the
 reference's at 27 C, which the bench puts in place of cgm_ref (curve_temp and
 curve_temp_fixed benches, scripts/plot_gm_temperature.py). The constant-gm reference holds gm within
-9.5 % from -40 to 85 C, where the fixed current lets it move by
-27.4 %.
-The worst phase margin over temperature is 72.1 deg with the reference and
-71.2 deg with the fixed current, so what the reference buys at tt is a steady
+9.7 % from -40 to 85 C, where the fixed current lets it move by
+27.6 %.
+The worst phase margin over temperature is 71.8 deg with the reference and
+70.8 deg with the fixed current, so what the reference buys at tt is a steady
 crossover and rise time rather than margin.
 
 ## Test mode and calibration
@@ -157,58 +157,63 @@ TRIM4..TRIM0 set a two's-complement code c from -16 to 15, and code 0 (every
 pin low) is the nominal setting. The code scales both shaping poles by k,
 which is 1 + 0.028125 c below code 0 (down to 0.55) and 1 + 0.05 c from code 0
 up (up to 1.75). tau1 = (Rs || Rpz)(Cpz + Cx) grows with switched MIM units
-Cx, and tau2 = R2 C2 with switched segments of R2, whose switches test_ctrl
-decodes from the code. The pole-zero zero stays on Rpz Cpz = Rf Cf and C2 is
-fixed, so the peak per fC holds at every code. The shaper's DC gain
-R2/(Rs + Rpz) = 2k moves with the code, and bias_dist's VREF_SH divider, a
-copy of the shaper's resistor string switched by the same code, follows it to
-hold OUT's baseline. Part of the peaking (the preamplifier's rise at 250 pF,
+Cx, and tau2 = R2 C2 with switched MIM units of C2 and switched segments of
+R2, whose switches test_ctrl decodes from the code. The pole-zero zero stays
+on Rpz Cpz = Rf Cf. Part of the peaking (the preamplifier's rise at 250 pF,
 the shaper's op-amp and the output pole) does not scale with k, so the
-peaking changes by a smaller ratio than k.
+peaking changes by a smaller ratio than k, and at a fixed C2 the peak per fC
+would grow with k. C2 therefore grows with k too, as 1 + 0.28 (k - 1) below
+code 0 and 1 + 0.08 (k - 1) from code 0 up, and R2 takes the rest of tau2.
+These steps flatten the gain over the codes at tt. They are not set to
+cancel the MIM corner, because silicon's R and C do not vary together as the
+corner models do. The shaper's DC gain R2/(Rs + Rpz) moves with the code,
+and bias_dist's VREF_SH divider, a copy of the shaper's resistor string
+switched by the same code, follows it to hold OUT's baseline.
 
-The table gives tau1 and tau2 as drawn (k times 0.30 and 1.10 us, which move
-with the corner's R and C), and the peaking and gain at tt from the trimsweep
-bench, a 30 fC detector pulse into 250 pF at each code.
+The table gives tau1, tau2 and C2 as drawn (tau1 and tau2 are k times 0.30
+and 1.10 us, and move with the corner's R and C), and the peaking and gain at
+tt from the trimsweep bench, a 30 fC detector pulse into 250 pF at each code.
 
-| code | TRIM4..TRIM0 | k | tau1 (us) | tau2 (us) | peaking at tt (ns) | gain at tt (mV/fC) |
-|---|---|---|---|---|---|---|
-| -16 | 10000 | 0.55 | 0.165 | 0.605 | 740 | 1.93 |
-| -15 | 10001 | 0.5781 | 0.173 | 0.636 | 758 | 1.96 |
-| -14 | 10010 | 0.6062 | 0.182 | 0.667 | 776 | 1.99 |
-| -13 | 10011 | 0.6344 | 0.190 | 0.698 | 794 | 2.01 |
-| -12 | 10100 | 0.6625 | 0.199 | 0.729 | 812 | 2.04 |
-| -11 | 10101 | 0.6906 | 0.207 | 0.760 | 829 | 2.06 |
-| -10 | 10110 | 0.7188 | 0.216 | 0.791 | 845 | 2.09 |
-| -9 | 10111 | 0.7469 | 0.224 | 0.822 | 862 | 2.1 |
-| -8 | 11000 | 0.775 | 0.232 | 0.853 | 879 | 2.12 |
-| -7 | 11001 | 0.8031 | 0.241 | 0.883 | 896 | 2.14 |
-| -6 | 11010 | 0.8313 | 0.249 | 0.914 | 912 | 2.16 |
-| -5 | 11011 | 0.8594 | 0.258 | 0.945 | 928 | 2.17 |
-| -4 | 11100 | 0.8875 | 0.266 | 0.976 | 944 | 2.19 |
-| -3 | 11101 | 0.9156 | 0.275 | 1.007 | 959 | 2.2 |
-| -2 | 11110 | 0.9437 | 0.283 | 1.038 | 975 | 2.21 |
-| -1 | 11111 | 0.9719 | 0.292 | 1.069 | 990 | 2.23 |
-| 0 | 00000 | 1 | 0.300 | 1.100 | 1005 | 2.25 |
-| 1 | 00001 | 1.05 | 0.315 | 1.155 | 1031 | 2.27 |
-| 2 | 00010 | 1.1 | 0.330 | 1.210 | 1056 | 2.26 |
-| 3 | 00011 | 1.15 | 0.345 | 1.265 | 1081 | 2.28 |
-| 4 | 00100 | 1.2 | 0.360 | 1.320 | 1106 | 2.29 |
-| 5 | 00101 | 1.25 | 0.375 | 1.375 | 1131 | 2.3 |
-| 6 | 00110 | 1.3 | 0.390 | 1.430 | 1155 | 2.31 |
-| 7 | 00111 | 1.35 | 0.405 | 1.485 | 1179 | 2.32 |
-| 8 | 01000 | 1.4 | 0.420 | 1.540 | 1202 | 2.32 |
-| 9 | 01001 | 1.45 | 0.435 | 1.595 | 1226 | 2.33 |
-| 10 | 01010 | 1.5 | 0.450 | 1.650 | 1249 | 2.34 |
-| 11 | 01011 | 1.55 | 0.465 | 1.705 | 1272 | 2.34 |
-| 12 | 01100 | 1.6 | 0.480 | 1.760 | 1295 | 2.35 |
-| 13 | 01101 | 1.65 | 0.495 | 1.815 | 1318 | 2.35 |
-| 14 | 01110 | 1.7 | 0.510 | 1.870 | 1341 | 2.35 |
-| 15 | 01111 | 1.75 | 0.525 | 1.925 | 1363 | 2.36 |
+| code | TRIM4..TRIM0 | k | tau1 (us) | tau2 (us) | C2 (pF) | peaking at tt (ns) | gain at tt (mV/fC) |
+|---|---|---|---|---|---|---|---|
+| -16 | 10000 | 0.55 | 0.165 | 0.605 | 8.06 | 744 | 2.21 |
+| -15 | 10001 | 0.5781 | 0.173 | 0.636 | 8.13 | 761 | 2.22 |
+| -14 | 10010 | 0.6062 | 0.182 | 0.667 | 8.20 | 777 | 2.24 |
+| -13 | 10011 | 0.6344 | 0.190 | 0.698 | 8.28 | 794 | 2.24 |
+| -12 | 10100 | 0.6625 | 0.199 | 0.729 | 8.35 | 811 | 2.25 |
+| -11 | 10101 | 0.6906 | 0.207 | 0.760 | 8.42 | 827 | 2.26 |
+| -10 | 10110 | 0.7188 | 0.216 | 0.791 | 8.49 | 844 | 2.26 |
+| -9 | 10111 | 0.7469 | 0.224 | 0.822 | 8.57 | 860 | 2.26 |
+| -8 | 11000 | 0.775 | 0.232 | 0.853 | 8.64 | 877 | 2.26 |
+| -7 | 11001 | 0.8031 | 0.241 | 0.883 | 8.71 | 893 | 2.26 |
+| -6 | 11010 | 0.8313 | 0.249 | 0.914 | 8.78 | 909 | 2.27 |
+| -5 | 11011 | 0.8594 | 0.258 | 0.945 | 8.86 | 925 | 2.26 |
+| -4 | 11100 | 0.8875 | 0.266 | 0.976 | 8.93 | 941 | 2.27 |
+| -3 | 11101 | 0.9156 | 0.275 | 1.007 | 9.00 | 957 | 2.26 |
+| -2 | 11110 | 0.9437 | 0.283 | 1.038 | 9.07 | 973 | 2.26 |
+| -1 | 11111 | 0.9719 | 0.292 | 1.069 | 9.15 | 988 | 2.25 |
+| 0 | 00000 | 1 | 0.300 | 1.100 | 9.22 | 1001 | 2.24 |
+| 1 | 00001 | 1.05 | 0.315 | 1.155 | 9.26 | 1026 | 2.25 |
+| 2 | 00010 | 1.1 | 0.330 | 1.210 | 9.29 | 1051 | 2.25 |
+| 3 | 00011 | 1.15 | 0.345 | 1.265 | 9.33 | 1076 | 2.26 |
+| 4 | 00100 | 1.2 | 0.360 | 1.320 | 9.37 | 1101 | 2.26 |
+| 5 | 00101 | 1.25 | 0.375 | 1.375 | 9.40 | 1126 | 2.26 |
+| 6 | 00110 | 1.3 | 0.390 | 1.430 | 9.44 | 1150 | 2.26 |
+| 7 | 00111 | 1.35 | 0.405 | 1.485 | 9.48 | 1174 | 2.26 |
+| 8 | 01000 | 1.4 | 0.420 | 1.540 | 9.52 | 1198 | 2.26 |
+| 9 | 01001 | 1.45 | 0.435 | 1.595 | 9.55 | 1221 | 2.26 |
+| 10 | 01010 | 1.5 | 0.450 | 1.650 | 9.59 | 1245 | 2.26 |
+| 11 | 01011 | 1.55 | 0.465 | 1.705 | 9.63 | 1268 | 2.25 |
+| 12 | 01100 | 1.6 | 0.480 | 1.760 | 9.66 | 1291 | 2.25 |
+| 13 | 01101 | 1.65 | 0.495 | 1.815 | 9.70 | 1314 | 2.25 |
+| 14 | 01110 | 1.7 | 0.510 | 1.870 | 9.74 | 1338 | 2.24 |
+| 15 | 01111 | 1.75 | 0.525 | 1.925 | 9.77 | 1360 | 2.24 |
 
-At tt the peaking rises at every step of the code, by at most 2.56 % a step,
-from 740 ns at code -16 to 1363 ns at code 15. Over all 32 codes the gain
-stays within 1.93 to 2.36 mV/fC, OUT's baseline at or above 0.611 V and the
-highest OUT_SH baseline 0.546 V below VDD (trimsweep bench).
+At tt the peaking rises at every step of the code, by at most 2.49 % a step,
+from 744 ns at code -16 to 1360 ns at code 15. Over all 32 codes the gain
+stays within 2.21 to 2.27 mV/fC, within 1.35 % of code 0's, OUT's baseline at
+or above 0.626 V and the highest OUT_SH baseline 0.535 V below VDD (trimsweep
+bench).
 
 ### Calibration
 
@@ -237,11 +242,11 @@ detector pulse. The gain bench chose these codes:
 
 | corner | code | k | peaking (ns) | gain (mV/fC) |
 |---|---|---|---|---|
-| tt | 0 | 1 | 1005 | 2.24 |
-| ss_cold | -13 | 0.6344 | 990 | 2.01 |
-| ss_hot | -11 | 0.6906 | 1011 | 1.76 |
-| ff_cold | 9 | 1.45 | 1001 | 2.8 |
-| ff_hot | 10 | 1.5 | 1001 | 2.44 |
+| tt | 0 | 1 | 1001 | 2.24 |
+| ss_cold | -14 | 0.6062 | 1009 | 2.08 |
+| ss_hot | -10 | 0.7188 | 992 | 2.01 |
+| ff_cold | 7 | 1.35 | 1001 | 2.56 |
+| ff_hot | 12 | 1.6 | 994 | 2.53 |
 
 Every corner's peaking lies within the enc_peaking row's 950 to 1050 ns.
 
@@ -254,7 +259,7 @@ down by Q/100 fF (30 mV to 1.2 V) with a 10 ns edge through 50 ohm, and ramps
 it back. The fixture puts 10 pF on IN in place of the detector. One
 calibration at 30 fC gives the ratio of the detector response to the test
 response, and that ratio times the test response then predicts the detector
-response from 3 to 120 fC within 0.17 % at
+response from 3 to 120 fC within 0.16 % at
 every corner. IMON carries 1/100 of the preamplifier's tail current while
 TEST_EN is high.
 
@@ -263,7 +268,7 @@ TEST_EN is high.
 The reference starts on a 10 us supply ramp at every corner (start-up ratio
 1.000 to 1.000). A power-on timer in bias_dist
 bypasses the VF and VREF_SH filters for the first milliseconds, and OUT is
-within 0.09 mV of its operating point 10 ms after the ramp.
+within 0.07 mV of its operating point 10 ms after the ramp.
 
 ## Drawn core
 
@@ -271,7 +276,7 @@ within 0.09 mV of its operating point 10 ms after the ramp.
 
 The preamplifier core with its feedback and injection network, drawn by
 layout/preamp_core.py: common-centroid input pair with dummies and guard
-rings (picture by layout/plot_layout.py). The sign-off run of signoff/preamp_core.toml of 2026-12-22 ended SIGNOFF PASS (drc pass, lvs pass, pex pass, spec pass).
+rings (picture by layout/plot_layout.py). The sign-off run of signoff/preamp_core.toml of 2026-12-23 ended SIGNOFF PASS (drc pass, lvs pass, pex pass, spec pass).
 
 ## Known limits
 
@@ -279,7 +284,5 @@ These items stand in signoff/pending.
 
 - `crossing-headroom`: listed miss of the crossing runs: with ss devices and low R and C at 85 C, 1.62 V, the cascode xcb keeps 0.046 V from saturation against the headroom row's 0.05 V (headroom bench on a crossing deck, schematic); 0.85 kOhm of mirror degeneration gave 0.0485 V and 0.65 kOhm moved the limit to the sinks (0.049 V), so the supply leaves no more room at that crossing
 - `por-rearm`: the power-on timer does not re-arm on a short supply dip: its capacitor discharges only to about one diode drop, so a supply that returns within milliseconds gets a short bypass and the filters then settle over seconds
-- `parcel:goals:gain_spread_pct`: 25.2 % against 20 % (CI run at 280d463, schematic blocks, core extracted): ff_cold gives 2.797 mV/fC at its trimmed code 9 and ss_hot 1.763 at code -11 against 2.235 at tt. With the pole-zero matched the peak per fC goes as Rf/((Rs + Rpz) C2), so trimming tau2 by R2 leaves the MIM corner of C2 in the gain (+12.5 % at ff, -10.4 % at ss), and the corners differ by a further 14 % between -40 and 85 C. One attempt built (C2 fixed, R2 trimmed); splitting tau2's trim between R2 and C2 is the next (doc/design-notes.md, shaper trim)
-- `parcel:spec:bias_start`: 2.11 % at ss_hot against the project's 2 % (startup bench, CI run at 280d463): the replica divider's higher resistance slows the VREF_SH tap's charge after the supply ramp; the locked bias_dist row (5 %) is met
-- `parcel:spec:pins_open_gain`: 0.536 % at ss_hot against 0.5 % (openpins, CI run at 280d463): the response with the pins open differs from the pins driven low by 0.3 mV, with the baseline 0.34 mV apart, of the 57 mV peak, with no pin above 95 mV (signoff sim at ss_hot); the transient's own repeatability at 10 ns steps is the suspect, not yet shown
-- `ci-cpu-time`: the CI run at 280d463 used 280 min of CPU (user plus sys) against the 150 min aimed at, and took 43 min against 30. By `signoff sim` at ss_hot, CPU a bench: testpulse 157 s, loop 147 s, powerup 93 s, noise 57 s, linearity 54 s, modechange 50 s, gain 49 s; the mismatch run about 41 s a sample over 80 samples, each with two trim searches; and the model runs twice (make test and make model)
+- `parcel:spec:bias_start`: 2.24 % at ss_hot against the project's 2 % (startup bench, `signoff sim` at ss_hot on 2026-12-22; 2.11 % in the CI run at 280d463): the replica divider's high resistance slows the VREF_SH tap's charge after the supply ramp; the locked bias_dist row (5 %) is met
+- `ci-cpu-time`: the clean-clone CI run at a54c359 on an 8-core machine here took 18.8 min and 117 min of CPU (user plus sys), within the 30 and 150 min aimed at, but the project's CI run at 280d463 took 43 min and 280 min of CPU on its own machine, so the margin is not shown there. By `signoff sim` at ss_hot, CPU a bench: testpulse 157 s, loop 147 s, powerup 93 s, noise 57 s, linearity 54 s, modechange 50 s, gain 49 s; the mismatch run about 41 s a sample over 80 samples, each with two trim searches; and the model runs twice (make test and make model)

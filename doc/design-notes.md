@@ -222,7 +222,9 @@ extracted) and from scratch decks with ideal scaling of the poles.
   with abstol 1 fA brought the ss_hot gap to 0.0015 % and 0 (ngspice on the
   run's deck), but reltol 1e-6 put ff_cold on a false operating point (the
   baseline 605 mV off) and left ss_cold at 0.38 % (`signoff sim`). The deck
-  keeps the default tolerances; open in signoff/pending.
+  keeps the default tolerances. Once the fixture sent every operating point
+  straight to source stepping, the gap was 0.32 % at worst (ss_hot, CI run
+  at c63e492), inside the row; why it moved was not looked into.
 - **Why the gain spread stays** (analysis, not a run): with the pole-zero
   matched, the current into the shaper carries the charge Q·Rf/(Rs + Rpz)
   whatever tau1 is, and it peaks on C2 at about that charge over C2 times a
@@ -264,21 +266,23 @@ figures here come from `signoff sim` of one bench at the corners named
   estimated). The units sit on the TC lines that already switch the tau1
   units, with their switches at SUM, and R2's segments were fitted again so
   that R2 C2 stays k times tau2 (0.9 % at worst below code 0, 0.6 % above).
-  Result: the gain over all 32 codes within 1.35 % of code 0's, the peaking
-  monotonic in steps of at most 2.49 %, 744 to 1360 ns.
+  Result (CI run at 63caa28): the gain over all 32 codes within 1.35 % of
+  code 0's, the peaking monotonic in steps of at most 2.49 %, 744 to
+  1360 ns.
 - **The share of C2 flattens the code, not the corners.** The corner models
   pair high R with high C, so a larger share would cancel the MIM corner
   through that pairing in simulation. Silicon's R and C vary apart, so the
   share is set from the tt sweep alone, and the MIM corner (about +-11 %) and
   a little temperature stay in the spread: 14.3 % (ff_cold high) at the
   searched codes, from 2.082 mV/fC at ss_cold to 2.558 at ff_cold against
-  2.238 at tt.
+  2.238 at tt (CI run at 63caa28).
 - **The trim sweep read a false state as a figure.** At code -6 with Rs of
   the string's type the operating point had OUT_SH at 1.77 V and OUT at
   1.15 V with no response, and the failed measure kept the previous code's
   peaking (894 ns). The sweep had also carried each code's operating point
-  to the next (OUT 0.611 V at code -15 against 0.624 V from a reset). Fix:
-  the state check below, and a reset before every code.
+  to the next: before the change, OUT at code 0 read 0.626 V there against
+  0.638 V in the gain bench's search from a reset. Fix: the state check
+  below, and a reset before every code.
 - **False states of the resistor models at every corner.** Source stepping
   landed on states with R2's string outside the rails: SUM at -1 V with
   OUT_SH at the supply (the planted case reproduces it), or 3 to 4 V across
@@ -297,8 +301,9 @@ figures here come from `signoff sim` of one bench at the corners named
     real, and neither retake moved it. The U segment was 0.95 um long at
     1.41 um wide. Drawn 5.73 um wide (4.0 um long), with the other trim
     segments and Rs at the same width, the transient was real on its first
-    path, and every bench then took every state on its first path at all
-    five corners.
+    path, and the channel benches (gain, noise, baseline, linearity, loop,
+    shaper_loop, powerup, testpulse, headroom) then took every state on
+    their first path at all five corners.
   - The ac and noise analyses solve their own operating point, and at
     ss_cold the shaper loop's was false (SUM at -0.54 V, loop gain 1e-16)
     while the operating point just before was real; at ss_hot the noise
