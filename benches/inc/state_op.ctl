@@ -3,8 +3,8 @@
 * state_tran.ctl: from the held operating point (state_held.ctl) by Newton
 * iterations, with the held point in one adaptive or in 50 fixed source steps.
 * ngspice is then left to start the next operating point by Newton iterations
-* from this one, so that an ac or noise analysis that follows solves the same
-* state. Needs st_tag and what state_check.ctl needs (no response is asked of
+* from this one, so that an ac or noise analysis that follows starts from the
+* checked state (and is checked itself, state_loopgain.ctl and noise.sp). Needs st_tag and what state_check.ctl needs (no response is asked of
 * an operating point, so sc_span is cleared); leaves st_ok (1 or 0) and echoes
 * the path.
 unset sc_span

@@ -81,7 +81,7 @@ the electrical characteristics, the trim's code table, the calibration and the
 curves.
 
 <!-- results: written by make datasheet (scripts/datasheet.py); do not edit -->
-From the sign-off run of 2026-12-23 at commit c63e492 (signoff/parcel.toml), with the preamplifier core
+From the sign-off run of 2026-12-23 at commit 5f7b739 (signoff/parcel.toml), with the preamplifier core
 simulated from its extraction. Gain spread over the corners: 14.3 %
 (limit 20 %).
 
