@@ -1,6 +1,6 @@
 parcel-csa gain: response to a 30 fC detector pulse into 250 pF, over 30
 * Response by the specification: OUT's largest excursion from its value just
-* before the pulse (OUT falls for signal), 10 pF on OUT. The channel runs at
+* before the pulse (OUT falls for signal), 10 pF on OUT (inc/gain_pulse.ctl). The channel runs at
 * the trim code that its own search finds (inc/trim_search.ctl). The same run
 * gives the pulse shape (F14): the peaking time, from the pulse to OUT's
 * extreme, and the pole-zero residue, OUT's largest excursion past its
@@ -30,14 +30,10 @@ if $trim_ok = 1
   .include inc/state_tran.ctl
 end
 if $st_ok = 1
-  meas tran vbase find v(out) at=4.98u
-  meas tran vlow min v(out) from=5u to=15u
-  * OUT's extreme where its slope crosses zero, interpolated between time points
-  let slope = deriv(v(out))
-  meas tran tlow when slope=0 rise=1 td=5.3u
+  .include inc/gain_pulse.ctl
   meas tran vhigh max v(out) from=$&tlow to=25u
-  let mv_per_fc = 1000*(vbase - vlow)/30
-  let tpeak_ns = (tlow - 5e-6)*1e9
+  let mv_per_fc = gp_mv_per_fc
+  let tpeak_ns = gp_tpeak_ns
   let past = vhigh - vbase
   let undershoot_pct = 100*(past + abs(past))/2/(vbase - vlow)
   print mv_per_fc tpeak_ns undershoot_pct

@@ -27,13 +27,8 @@ foreach code -12 -11 -10 -9 -8
   set sc_span = 0.03
   .include inc/state_tran.ctl
   if $st_ok = 1
-    meas tran vbase find v(out) at=4.98u
-    meas tran vlow min v(out) from=5u to=15u
-    let slope = deriv(v(out))
-    meas tran tlow when slope=0 rise=1 td=5.3u
-    let g = 1000*(vbase - vlow)/30
-    let t = (tlow - 5e-6)*1e9
-    echo gaincodes: code $code path $st_path $&g mV/fC $&t ns
+    .include inc/gain_pulse.ctl
+    echo gaincodes: code $code path $st_path $&gp_mv_per_fc mV/fC $&gp_tpeak_ns ns
     let n = $taken + 1
     set taken = $&n
   end

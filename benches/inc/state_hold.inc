@@ -1,4 +1,4 @@
-* Holds for the state check's second path (inc/state_op.ctl): a source at each
+* Holds for the state check's retakes (inc/state_held.ctl): a source at each
 * of SUM, X and S1..S9 at its level at code 0 behind a resistor that the path
 * sets to 1 kOhm for a first operating point and then back to 1000 TOhm, where
 * it draws under 2 fA. Noiseless. A bench instantiates it as xhold (and xhold2

@@ -31,11 +31,12 @@ figure depends on the shaping runs the same search
 
 The res_xhigh_po model allows false operating points (SUM at -1 V with OUT_SH
 at the supply, R2's string at several volts outside the rails). Every
-operating point, transient, ac sweep and noise analysis whose figure counts is
-state-checked (`benches/inc/state_check.ctl`): the string's nodes inside the
-rails, OUT and OUT_SH inside their windows, and a response where a pulse was
-sent. A failing one is taken again by other paths, and a figure that still
-fails is not printed, so its row fails.
+operating point, transient, ac sweep and noise analysis that a row of the
+channel reads is state-checked (`benches/inc/state_check.ctl`): the string's
+nodes inside the rails, OUT and OUT_SH inside their windows, and a response
+where a pulse was sent. A failing one is taken again by other paths, and a
+figure that still fails is not printed, so its row fails. The open-pin bench
+is the exception: its states are held against the driven pins' instead.
 
 The preamplifier core is drawn (`layout/preamp_core.py`) and every bench of the
 channel simulates it from its extraction. The other blocks are simulated from
