@@ -82,7 +82,7 @@ the electrical characteristics, the trim's code table, the calibration and the
 curves.
 
 <!-- results: written by make datasheet (scripts/datasheet.py); do not edit -->
-From the sign-off run of 2026-12-23 at commit 5f7b739 (signoff/parcel.toml), with the preamplifier core
+From the sign-off run of 2026-12-23 at commit 2c587ea (signoff/parcel.toml), with the preamplifier core
 simulated from its extraction. Gain spread over the corners: 14.3 %
 (limit 20 %).
 
@@ -111,7 +111,7 @@ simulated from its extraction. Gain spread over the corners: 14.3 %
 | F8 crossover, IN open (MHz), stretch | <= 25 | 14.4 | 13.2 | 11.6 | 16.4 | 14.3 |
 | F8 OUT_PA rise, 250 pF (ns) | <= 450 | 301 | 351 | 358 | 252 | 263 |
 | F14 PZ undershoot (%) | <= 1 | 0 | 0.269 | 0.643 | 0 | 0 |
-| F10 mode change / 1 fC response | <= 1 | 0.0022 | 0.0115 | 0.002 | 0.0021 | 0.0022 |
+| F10 mode change / 1 fC response | <= 1 | 0.0022 | 0.0115 | 0.0081 | 0.0021 | 0.0022 |
 | F12 lowest OUT baseline (V) | >= 0.45 | 0.586 | 0.528 | 0.585 | 0.535 | 0.604 |
 | F12 VDD - highest OUT_SH (V) | >= 0.15 | 0.521 | 0.359 | 0.38 | 0.703 | 0.709 |
 | F3/F4 least saturation margin (V) | >= 0.05 | 0.114 | 0.0951 | 0.0682 | 0.0881 | 0.1 |

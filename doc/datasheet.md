@@ -12,7 +12,7 @@ input transconductance and the loop's crossover follow temperature far less
 than with a fixed bias current. A production tester drives a test mode
 through two pins.
 
-Every figure below comes from the sign-off run of 2026-12-23 at commit 5f7b739 (signoff/parcel.toml, in
+Every figure below comes from the sign-off run of 2026-12-23 at commit 2c587ea (signoff/parcel.toml, in
 build/signoff/parcel), unless it says otherwise. "ext. core" marks the channel
 simulated with the preamplifier core from its extracted layout and the other
 blocks from their schematics (the sign-off tool labels such runs "schematic"),
