@@ -35,7 +35,7 @@ foreach code -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 
   set ts_code = $code
   reset
   .include inc/tempco.ctl
-  alter @itrim[pulse] = [ 0 3u 0.2u 1n 1n 9n 100u ]
+  alter @itrim[pulse] = [ 0 3u 0.2u 1n 1n 9n 1 ]
   .include inc/trim_eval.ctl
   if $ts_void = 1
     set sweep_void = 1

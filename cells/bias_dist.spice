@@ -50,16 +50,16 @@ xr2 GV VSS VSS sky130_fd_pr__res_high_po w=0.69 l=847
 
 * DIVIDER
 * A copy of the shaper's string at eight times its resistance: Rs + Rpz from
-* VREF_PA to TAP, then R2 with its trim segments and switches from TAP to VT.
-* The tap sits at 1/(1 + G) of VT - VREF_PA at every code, which holds the
-* OUT_SH baseline at (1 + G) TAP - G VREF_PA = VT. Each length gives eight
-* times the shaper device's resistance, heads included. The string is all
-* res_xhigh_po and the divider all res_high_po, so both ratios hold over
-* temperature and the resistor corners; res_high_po keeps the divider clear of
-* the false operating points that long res_xhigh_po bodies allow (one at
-* 890 V when the divider was drawn in the string's type).
+* VRD (VREF_PA's copy, below) to TAP, then R2 with its trim segments and
+* switches from TAP to VT. The tap sits at 1/(1 + G) of VT - VRD at every
+* code, which holds the OUT_SH baseline at (1 + G) TAP - G VREF_PA = VT. Each
+* length gives eight times the shaper device's resistance, heads included.
+* The string is all res_xhigh_po and the divider all res_high_po, so both
+* ratios hold over temperature and the resistor corners; res_high_po keeps
+* the divider clear of the false operating points that long res_xhigh_po
+* bodies allow (one at 890 V when the divider was drawn in the string's type).
 * Rs, 78.7 kOhm, and Rpz, 398 kOhm
-xdl1 VREF_PA DL VSS sky130_fd_pr__res_high_po w=0.69 l=165.91
+xdl1 VRD DL VSS sky130_fd_pr__res_high_po w=0.69 l=165.91
 xdl2 DL DM VSS sky130_fd_pr__res_high_po w=0.69 l=421.0
 xdl3 DM TAP VSS sky130_fd_pr__res_high_po w=0.69 l=421.0
 * trim segments, switched by TR0-TR8 as in the shaper
@@ -89,13 +89,22 @@ xdt2 DT VT VSS sky130_fd_pr__res_high_po w=0.69 l=640.64
 * VREF_PA
 xa1 A1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1
 xa1c VREF_PA VBPC A1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5
-* 22.7 kOhm, 0.25 V at tt
-xrpa VREF_PA VSS VSS sky130_fd_pr__res_high_po w=1 l=68.7
+* 24.3 kOhm, 0.24 V at tt, with xa1c's current alone
+xrpa VREF_PA VSS VSS sky130_fd_pr__res_high_po w=1 l=73.5
+* VRD, the divider's own copy of VREF_PA: the same source into 22.7 kOhm,
+* which carries the divider's 0.7 uA as well, so that VRD sits at VREF_PA at
+* code 0. A code change moves the divider's current and VRD with it (about
+* 2 mV for five codes) at once, and leaves VREF_PA, and VF behind its
+* 0.4 s filter, where they are; when the divider hung on VREF_PA, VF took
+* hundreds of ms to follow each change.
+xa2 A2 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1
+xa2c VRD VBPC A2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5
+xrpd VRD VSS VSS sky130_fd_pr__res_high_po w=1 l=68.7
 
 * VREF_SH FILTER
 * xsr works in weak inversion at Vds = 0, gated by the replica xsg, so its
 * conductance is the replica current over UT scaled by their W/L ratio. xsg,
-* xsr and the bypass xsb sit in one isolated p-well (deep n-well at VDD) tied
+* xsr and the bypasses sit in one isolated p-well (deep n-well at VDD) tied
 * to TAP, so that only zero-biased junctions touch VREF_SH.
 * replica current, six in series
 xsi1 SI1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20
@@ -107,10 +116,16 @@ xsi6 SG IREF SI5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20
 * W/L 24, deep weak inversion
 * Its 6 nA enters TAP and lifts the OUT baseline by about 5 mV.
 xsg SG SG TAP TAP sky130_fd_pr__nfet_01v8 w=20 l=10 m=12 mult=12
-* one device, so that only its own noise current reaches VREF_SH at high frequency
+* 2.4 to 6.5 GOhm: the filter's corner near 1 Hz keeps the bias generators'
+* 1/f noise at TAP off OUT, which VREF_SH reaches with the gain 1 + G (a
+* 0.1 GOhm element doubled the bias share of the ENC); one device, so that
+* only its own noise current reaches VREF_SH at high frequency
 xsr TAP SG VREF_SH TAP sky130_fd_pr__nfet_01v8 w=0.5 l=20
 * power-on bypass
 xsb TAP POR VREF_SH TAP sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+* test-mode bypass: MON_EN (TEST_EN) holds VREF_SH on the tap, so that a code
+* change in calibration moves VREF_SH with the tap within microseconds
+xst TAP MON_EN VREF_SH TAP sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * 30.6 pF, charged through TAP's 270 kOhm within 50 us of the ramp
 xcsh VREF_SH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=17
 

@@ -10,9 +10,11 @@ vrs rsq 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
 .include state_hold.inc
 * ac and noise keep their own operating points, which the benches check
 .option keepopinfo
-* Operating points go straight to source stepping. Dynamic gmin stepping led
-* the channel at ss_hot into a false state with the body of Rs at +-25 V
-* (res_xhigh_po's behavioural body), IN at 3.3 V and the shaper saturated, and
-* a plain Newton start from zero overflows the body's expression in the
-* divider's long res_xhigh_po, which ngspice reports as an error.
+* An operating point skips the plain Newton start, which overflows the body's
+* expression in the divider's long res_xhigh_po. The state-checked includes
+* (state_op.ctl, state_tran.ctl) try gmin stepping and then source stepping:
+* dynamic gmin stepping once led the channel at ss_hot into a false state with
+* the body of Rs at +-25 V, which their state check now catches and retakes,
+* and source stepping leaves gmin (1e-12 S) from every node to ground in the
+* analyses that follow, which pulls the GOhm filter nodes off their rest.
 .option gminsteps=0 noopiter

@@ -9,7 +9,11 @@ foreach st_h sum x s1 s2 s3 s4 s5 s6 s7 s8 s9
     alter @r.xhold2.rh_{$st_h}[resistance] = 1e3
   end
 end
-option noopiter srcsteps=$st_srcsteps gminsteps=0
+if $st_srcsteps = 1
+  option noopiter srcsteps=1 gminsteps=1
+else
+  option noopiter srcsteps=$st_srcsteps gminsteps=0
+end
 op
 foreach st_h sum x s1 s2 s3 s4 s5 s6 s7 s8 s9
   alter @r.xhold.rh_{$st_h}[resistance] = 1e15
@@ -17,4 +21,4 @@ foreach st_h sum x s1 s2 s3 s4 s5 s6 s7 s8 s9
     alter @r.xhold2.rh_{$st_h}[resistance] = 1e15
   end
 end
-option noopiter=0 srcsteps=1 gminsteps=0
+option noopiter=0 srcsteps=1 gminsteps=1

@@ -18,7 +18,7 @@
 * none, trim_ok is 0 and the bench prints no figure.
 .include tempco.ctl
 alter cdet = 250p
-alter @itrim[pulse] = [ 0 3u 0.2u 1n 1n 9n 100u ]
+alter @itrim[pulse] = [ 0 3u 0.2u 1n 1n 9n 1 ]
 if $?trim_start
   set ts_code = $trim_start
 else
