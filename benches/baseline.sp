@@ -18,7 +18,11 @@ set sc_out = out
 set sc_outsh = xch.out_sh
 .include inc/trim_search.ctl
 * Each leak's operating point is state-checked (inc/state_op.ctl). A state
-* with no real operating point on any path gives no figure.
+* with no real operating point on any path gives no figure. gmin stepping
+* comes first (st_gmin), since the gmin that source stepping leaves on every
+* node held VREF_SH and VF mV under their rest in the second and third
+* operating points, and OUT 12 to 17 mV off.
+set st_gmin = 1
 set bl_ok = $trim_ok
 foreach st 0 1 2
   if $bl_ok = 1

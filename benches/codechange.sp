@@ -9,8 +9,8 @@ parcel-csa codechange: OUT's baseline after a trim code change, and a 30 fC puls
 * a 30 fC detector pulse 1 ms after each change. Detector mode (TEST_EN low,
 * the filter alone): the same steps with no pulse.
 * The transients run at reltol 1e-5, abstol 1 fA and chgtol 1e-17, from
-* operating points found by gmin stepping (inc/state_tran.ctl), since the
-* filter nodes hang on GOhm. Figures:
+* operating points found by gmin stepping (st_gmin), since the filter nodes
+* hang on GOhm. Figures:
 *   settle_ms       the longest time, over the four changes in test mode, from
 *                   the change until OUT stays within 1 mV of the operating
 *                   point at the new code (the state that the rows use); the
@@ -74,6 +74,7 @@ end
 set cc_ops1 = ( )
 set cc_ops0 = ( )
 option reltol=1e-5 abstol=1e-15 chgtol=1e-17
+set st_gmin = 1
 foreach cc_mode 1 0
   let cc_vdd = @vdd[dc]
   alter @vten[dc] = $cc_mode*cc_vdd

@@ -3,7 +3,7 @@ parcel-csa idle: OUT over 300 ms with no stimulus, against the rows' operating p
 * at reltol 1e-5, abstol 1 fA and chgtol 1e-17 that starts from it, with
 * nothing driven, shows whether that point is the channel's rest state at the
 * filter nodes VF and VREF_SH, where the default abstol of 1 pA would hide a
-* leak. Its operating point is found by gmin stepping (inc/state_tran.ctl):
+* leak. Its operating points are found by gmin stepping (st_gmin):
 * after source stepping, ngspice keeps gmin (1e-12 S) from every node to
 * ground, which on the filters' GOhm elements held VREF_SH 5.8 mV under its
 * tap and VF 2.6 mV under VREF_PA at tt, OUT 10 to 14 mV off. Figures: OUT's
@@ -24,6 +24,7 @@ set sc_outsh = xch.out_sh
 set id_ok = 0
 if $trim_ok = 1
   option reltol=1e-5 abstol=1e-15 chgtol=1e-17
+  set st_gmin = 1
   set st_tag = "idle operating point"
   .include inc/state_op.ctl
   if $st_ok = 1

@@ -76,6 +76,11 @@ README_ROWS = [
     ("state_check_planted_tran", "R18 planted false state caught, transient (1 = yes)", ">= 1, tt", False),
     ("state_check_real_op", "R18 real state passed, op (1 = yes)", ">= 1, tt", False),
     ("state_check_real_tran", "R18 real state passed, transient (1 = yes)", ">= 1, tt", False),
+    ("idle_rest", "R20 OUT over 300 ms idle against its operating point (mV)", "<= 1, tt ss_hot ff_hot", True),
+    ("code_change_settle", "R20 OUT within 1 mV after a code change, test mode (ms)", "<= 100, tt ss_cold", True),
+    ("code_change_pulse", "R20 30 fC pulse 1 ms after a code change (%)", "<= 2, tt ss_cold", True),
+    ("code_change_pulse_headroom", "R20 VDD - OUT_SH at those pulses (V)", ">= 0.05, tt ss_cold", False),
+    ("code_change_detector_mode", "R20 OUT 100 ms after a change, detector mode (mV), stretch", "tt ss_cold", True),
 ]
 WORSE = {row: worse for row, _, _, worse in README_ROWS}
 
@@ -371,6 +376,31 @@ def corner_codes(values):
     return "\n".join(lines)
 
 
+def change_paragraph(values):
+    """The wait after a code change, from the codechange bench (rows code_change_*)."""
+    settle = [figure(values, "code_change_settle", c) for c in ("tt", "ss_cold")]
+    pulse = max(figure(values, "code_change_pulse", c) for c in ("tt", "ss_cold"))
+    margin = min(figure(values, "code_change_pulse_headroom", c) for c in ("tt", "ss_cold"))
+    left = [figure(values, "code_change_detector_mode", c) for c in ("tt", "ss_cold")]
+    text = (
+        "TEST_EN high closes VREF_SH's bypass, so VREF_SH follows the VREF_SH "
+        "divider's tap as soon as the code moves it, and the divider draws its "
+        "current from its own copy of VREF_PA, so a code change leaves VREF_PA and "
+        "VF where they are. After a step of five codes either way, OUT is within "
+        f"1 mV of the new code's operating point after {settle[0]:.3g} ms at tt and "
+        f"{settle[1]:.3g} ms at ss_cold, and a 30 fC pulse 1 ms after the change "
+        f"reads within {pulse:.2g} % of the same pulse from the new code's operating "
+        f"point, with OUT_SH at least {margin:.2f} V under VDD (codechange bench). "
+        "Wait 1 ms after each code change before the next pulse. With TEST_EN "
+        "low, VREF_SH follows the tap only through its filter (2.4 to 6.5 GOhm on "
+        "30.6 pF, which slews at about 0.2 V/s when the tap steps down): 100 ms "
+        f"after a change OUT is still {left[0]:.0f} mV (tt) and {left[1]:.0f} mV "
+        "(ss_cold) from its new level, and it takes seconds. Change the code in "
+        "test mode only."
+    )
+    return textwrap.fill(text, 78)
+
+
 def pins_sentence(values):
     low, typ, high = spread(values, "pins_pulldown")
     states = sum(figure(values, row, corner) for row in ("pins_open_high", "pins_open_mode") for corner in CORNERS)
@@ -576,8 +606,9 @@ preamplifier rises much faster with the tester's 10 pF fixture than with the
 250 pF detector. The integrator drives TRIM4..TRIM0 from a register and
 calibrates as follows:
 
-1. Set code 0 and inject 30 fC into IN with the detector connected, as a
-   detector pulse or as a test pulse through Cinj by the protocol below.
+1. Raise TEST_EN and keep it high until the code is kept. Set code 0 and
+   inject 30 fC into IN with the detector connected, as a detector pulse or
+   as a test pulse through Cinj by the protocol below.
 2. Read the peaking time, from the start of the pulse to OUT's extreme.
 3. Step to the code whose k should give 1 us, taking three quarters of the
    measured peaking per unit of k as the slope, and measure again.
@@ -585,10 +616,7 @@ calibrates as follows:
    measuring at each.
 5. Keep the code whose peaking is nearest 1 us.
 
-After every code change, wait about 1 s before the next pulse. The VREF_SH
-divider's tap moves with the code at once, but VREF_SH follows it through its
-filter, a 2.4 to 6.5 GOhm element on 30.6 pF (75 to 200 ms). The benches set
-the code before the operating point, so this settling was not simulated.
+{change_paragraph(values)}
 
 Every bench whose figure depends on the shaping runs this search with a
 detector pulse. The gain bench chose these codes:
@@ -608,7 +636,8 @@ calibration at 30 fC gives the ratio of the detector response to the test
 response, and that ratio times the test response then predicts the detector
 response from 3 to 120 fC within {spread(values, 'testpulse')[2]:.2f} % at
 every corner. IMON carries 1/100 of the preamplifier's tail current while
-TEST_EN is high.
+TEST_EN is high, and VREF_SH's filter is bypassed, which holds VREF_SH on the
+divider's tap.
 
 ## Power-up
 

@@ -11,10 +11,11 @@ vrs rsq 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
 * ac and noise keep their own operating points, which the benches check
 .option keepopinfo
 * An operating point skips the plain Newton start, which overflows the body's
-* expression in the divider's long res_xhigh_po. The state-checked includes
-* (state_op.ctl, state_tran.ctl) try gmin stepping and then source stepping:
-* dynamic gmin stepping once led the channel at ss_hot into a false state with
-* the body of Rs at +-25 V, which their state check now catches and retakes,
-* and source stepping leaves gmin (1e-12 S) from every node to ground in the
-* analyses that follow, which pulls the GOhm filter nodes off their rest.
+* expression in a long res_xhigh_po, and goes to source stepping: dynamic
+* gmin stepping led the channel at ss_hot into a false state with the body of
+* Rs at +-25 V, and met overflows and trim steps with no real state. Source
+* stepping leaves gmin (1e-12 S) from every node to ground in the analyses
+* that follow, which pulls the GOhm filter nodes off their rest, so the
+* benches that read the rest state try gmin stepping first (st_gmin in
+* inc/state_tran.ctl).
 .option gminsteps=0 noopiter

@@ -9,11 +9,13 @@ foreach st_h sum x s1 s2 s3 s4 s5 s6 s7 s8 s9
     alter @r.xhold2.rh_{$st_h}[resistance] = 1e3
   end
 end
-if $st_srcsteps = 1
-  option noopiter srcsteps=1 gminsteps=1
-else
-  option noopiter srcsteps=$st_srcsteps gminsteps=0
+set st_gs = 0
+if $?st_gmin
+  if $st_srcsteps = 1
+    set st_gs = 1
+  end
 end
+option noopiter srcsteps=$st_srcsteps gminsteps=$st_gs
 op
 foreach st_h sum x s1 s2 s3 s4 s5 s6 s7 s8 s9
   alter @r.xhold.rh_{$st_h}[resistance] = 1e15
@@ -21,4 +23,8 @@ foreach st_h sum x s1 s2 s3 s4 s5 s6 s7 s8 s9
     alter @r.xhold2.rh_{$st_h}[resistance] = 1e15
   end
 end
-option noopiter=0 srcsteps=1 gminsteps=1
+if $?st_gmin
+  option noopiter=0 srcsteps=1 gminsteps=1
+else
+  option noopiter=0 srcsteps=1 gminsteps=0
+end

@@ -1,9 +1,9 @@
 * CHECKED OPERATING POINT
 * op, then the state check (state_check.ctl), retaken on the paths of
 * state_tran.ctl: from the held operating point (state_held.ctl) by Newton
-* iterations, with the held point by gmin stepping or in 50 fixed source
-* steps. Path 1 and the held point try gmin stepping before source stepping
-* (see state_tran.ctl).
+* iterations, with the held point in one adaptive or in 50 fixed source
+* steps. With st_gmin set, path 1 and the held point try gmin stepping before
+* source stepping (see state_tran.ctl).
 * ngspice is then left to start the next operating point by Newton iterations
 * from this one, so that an ac or noise analysis that follows starts from the
 * checked state (and is checked itself, state_loopgain.ctl and noise.sp). Needs st_tag and what state_check.ctl needs (no response is asked of
@@ -11,7 +11,11 @@
 * the path.
 unset sc_span
 set st_path = 1
-option noopiter srcsteps=1 gminsteps=1 method=trap
+if $?st_gmin
+  option noopiter srcsteps=1 gminsteps=1 method=trap
+else
+  option noopiter srcsteps=1 gminsteps=0 method=trap
+end
 op
 .include state_check.ctl
 if $sc_ok = 0
@@ -28,7 +32,11 @@ if $sc_ok = 0
   op
   .include state_check.ctl
 end
-option noopiter=0 srcsteps=1 gminsteps=1
+if $?st_gmin
+  option noopiter=0 srcsteps=1 gminsteps=1
+else
+  option noopiter=0 srcsteps=1 gminsteps=0
+end
 set st_ok = $sc_ok
 if $st_ok = 1
   echo state: $st_tag taken on path $st_path

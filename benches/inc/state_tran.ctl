@@ -7,12 +7,19 @@
 * the held point in 50 fixed source steps and a largest step of a fifth of
 * st_step. Needs st_step, st_stop, st_tag (the log's name for the run) and
 * what state_check.ctl needs; leaves st_ok (1 or 0) and echoes the path.
-* Paths 1 and 2 find their operating points by gmin stepping first and by
-* source stepping only when it fails: ngspice's source stepping leaves gmin
-* (1e-12 S) from every node to ground in the analyses that follow, which
-* pulls VF and VREF_SH mV below their rest on their GOhm filter elements.
+* With st_gmin set, paths 1 and 2 find their operating points by gmin
+* stepping first and by source stepping only when it fails: ngspice's source
+* stepping leaves gmin (1e-12 S) from every node to ground in the analyses
+* that follow, which pulls VF and VREF_SH mV below their rest on their GOhm
+* filter elements. The benches that read the rest state set it (baseline,
+* idle, codechange, trimsweep); elsewhere gmin stepping met overflows of the
+* res_xhigh_po body and trim steps with no real state (ss_cold, ff_hot).
 set st_path = 1
-option noopiter srcsteps=1 gminsteps=1 method=trap
+if $?st_gmin
+  option noopiter srcsteps=1 gminsteps=1 method=trap
+else
+  option noopiter srcsteps=1 gminsteps=0 method=trap
+end
 tran $st_step $st_stop
 .include state_check.ctl
 if $sc_ok = 0

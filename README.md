@@ -27,7 +27,10 @@ temperature. bias_dist's VREF_SH divider is switched by the same code, so
 OUT's baseline holds too. The code is found in the system with the detector
 connected, from the peaking of a 30 fC pulse at OUT, and every bench whose
 figure depends on the shaping runs the same search
-(`benches/inc/trim_search.ctl`).
+(`benches/inc/trim_search.ctl`). The calibration changes the code with TEST_EN
+high, which bypasses VREF_SH's GOhm filter, so OUT settles within a
+millisecond (`benches/codechange.sp`); with TEST_EN low a change takes
+seconds.
 
 The res_xhigh_po model allows false operating points (SUM at -1 V with OUT_SH
 at the supply, R2's string at several volts outside the rails). Every
@@ -36,7 +39,13 @@ channel reads is state-checked (`benches/inc/state_check.ctl`): the string's
 nodes inside the rails, OUT and OUT_SH inside their windows, and a response
 where a pulse was sent. A failing one is taken again by other paths, and a
 figure that still fails is not printed, so its row fails. The open-pin bench
-is the exception: its states are held against the driven pins' instead.
+is the exception: its states are held against the driven pins' instead. The
+benches that read the channel's rest state (baseline, idle, codechange,
+trimsweep) find their operating points by gmin stepping before source
+stepping, because ngspice's source stepping leaves gmin (1 TOhm) from every
+node to ground in the analyses that follow, which pulled the GOhm filter
+nodes mV off the rest; a 300 ms idle transient at abstol 1 fA shows OUT
+staying at its operating point (`benches/idle.sp`).
 
 The preamplifier core is drawn (`layout/preamp_core.py`) and every bench of the
 channel simulates it from its extraction. The other blocks are simulated from

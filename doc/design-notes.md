@@ -321,8 +321,78 @@ figures here come from `signoff sim` of one bench at the corners named
   at 0 V, before the trim segments were widened). The ramp's last point is
   now state-checked, and a failing ramp is taken again by gear. The deck's
   reference operating point keeps ngspice's default start: solved by source
-  stepping it put the GOhm nodes at another state, 7 to 20 mV away at OUT,
-  which is the open question of the channel's rest state.
+  stepping it put the GOhm nodes at another state, 7 to 20 mV away at OUT
+  (the gmin that source stepping leaves, below).
+
+## Code changes and the rest state
+
+A code change had never been simulated, and a probe at abstol 1 fA found the
+operating point off the channel's rest. The figures here come from `signoff
+sim` of one bench at the corners named (schematic blocks, core extracted),
+run on 2026-12-23 while the work went on, unless a line names a CI run.
+
+- **The 1.2 pA "leak" on VREF_SH is ngspice's gmin, not a device.** At tt, an
+  operating point by source stepping followed by a plain Newton operating
+  point of the same circuit moved VREF_SH from 1 uV to 5.78 mV under its tap.
+  Zero-volt sources in each branch at VREF_SH showed 0.57 pA flowing to
+  ground from each node on its side (the capacitor's branch, xsb's inner
+  drain node): 1e-12 S times 0.57 V, a conductance from every node to
+  ground, 1.7 pA over VREF_SH's three nodes. The model's own currents there are fA (zero-biased
+  junctions in the tap's well, no gate current in the kit's models). A 10
+  GOhm resistor on 30 pF showed it alone: its node sat at 0.5 V after an
+  operating point and went to 0.4950 V (1 TOhm to ground) in a transient
+  that followed source stepping, 0.5 V after gmin stepping, and 0.49995 V
+  with gmin at 1e-14. ngspice's source stepping leaves gmin on every node for
+  the analyses that follow; an operating point solved first after a reset or
+  by gmin stepping has none. The offset is N gmin V R: it grows with the
+  filter element's resistance, so it is largest at the corners where the
+  replica current is smallest, and it does not grow with temperature. It
+  held VF 2.55 mV under VREF_PA and VREF_SH 5.8 mV under its tap, OUT 10 to
+  14 mV off, in every transient, and in the baseline bench's leak states,
+  which followed its first operating point. Fix: the benches that read the
+  rest state (baseline, idle, codechange, trimsweep) set st_gmin, and their
+  state-checked operating points and transients (inc/state_op.ctl,
+  state_tran.ctl, state_held.ctl) try gmin stepping first and source
+  stepping only when it fails. The idle bench's 300 ms transient at abstol
+  1 fA then stays within 0.25 uV of the operating point at tt, and the
+  baseline bench's leak states are symmetric again (OUT -40 and +40 mV at
+  tt, against -57 and +23 mV with the offset and a third bypass device).
+  gmin stepping in every bench was tried first (CI run at 9b38c86): the gain
+  bench's search at ff_hot found no real state at code 7 on any path and
+  stopped at code 0 (peaking 784 ns), and the loop bench at ss_cold met
+  overflows of the res_xhigh_po body, which void a run. The other benches
+  keep source stepping, and their transients start from the offset state;
+  their figures are differences of OUT within microseconds.
+- **A search pulse source held the time step.** The trim search's pulse
+  source had a 100 us period, and a periodic source sets breakpoints even at
+  zero amplitude: a 30 ms idle transient took 10 867 points and 32 s, against
+  178 points and 4.6 s with a 1 s period. The idle bench went from 5.5 to
+  0.4 minutes a corner, and every long transient gained.
+- **A code change moved OUT for hundreds of ms (R20, V2).** First attempt:
+  VREF_SH's element at 0.08 to 0.11 GOhm (nfet w 5, l 2) and VF's at 0.26 to
+  0.42 GOhm. In test mode with a bypass on VREF_SH a step of five codes then
+  settled to 1 mV in 48 ms at tt and 38 ms at ss_cold, and the pulse 1 ms
+  later read within 0.8 %. But the noise bench's bias share went from 241 to
+  481 e at tt (row 300 e) with VREF_SH's element alone: VREF_SH reaches OUT
+  with the gain 1 + G at DC, and the filter's corner moved from about 1 Hz to
+  55 Hz, inside the bench's 1 Hz to 100 MHz band, so the bias generators'
+  1/f noise at the tap and the element's kT/C reached OUT (426 e with both
+  elements lowered). Both elements went back to 2.4 to 6.5 GOhm.
+- **What was left moved with VF.** The 48 ms came from VF: the divider drew
+  its 0.7 uA from VREF_PA's 22.7 kOhm, the code moved that current and
+  VREF_PA with it (1.9 mV from code 0 to 5 at tt), and VF followed through
+  its filter. Fix: the divider hangs on VRD, its own copy of VREF_PA's source
+  and resistor, and VREF_PA's resistor carries its source's current alone
+  (24.3 kOhm). VRD moves with the code at once, VREF_PA and VF do not.
+- **The calibration runs with TEST_EN high, which now closes a second
+  VREF_SH bypass (xst, gated by MON_EN).** VREF_SH then follows the tap in
+  microseconds. Result (codechange bench, tt): OUT within 1 mV of the new
+  code's operating point 58 us after a step of five codes, 0.6 uV off at
+  the end of the 100 ms window, and the pulse 1 ms later within 0.17 % of
+  the same pulse from the operating point. With TEST_EN low the filter slews
+  at about 0.2 V/s when the tap steps down, and OUT was still 88 mV off
+  100 ms after a step at tt: the datasheet asks for code changes in test
+  mode.
 
 ## Bias filters and power-up
 
