@@ -32,7 +32,7 @@ vten TEST_EN 0 {vdd}
 vtst TSRC 0 0
 rtst TEST_IN TSRC 50
 * 30 fC: 3 uA for 10 ns, 1 ms after each change in test mode
-idet IN VSS PULSE(0 3u 1.1m 1n 1n 9n 2m)
+idet IN VSS PULSE(0 3u 1.1m 1n 1n 9n 100m)
 .control
 set chan = xch.xo
 set sc_out = out

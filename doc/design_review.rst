@@ -9,8 +9,8 @@ rows (R9 onwards), and the trim that it asked for was reviewed before it was
 built (T1 to T5). Of the complete channel's findings, R9, R10 and R13 are
 built and listed here; R11, R12, R14 and R15 are not built yet. The trimmed
 channel was reviewed once it landed (R16 to R20), and the gain revision
-before it was built (V1 to V3); R16 to R19, V1 and V3 are built and listed
-here, and R20 and V2 (a code change that settles) are not built yet.
+before it was built (V1 to V3); R16 to R20 and V1 to V3 are built and listed
+here.
 
 Each case below names the test or run that covers it. Unless a line says
 otherwise, its figures come from the CI run of ``make test`` on a clean
@@ -282,8 +282,8 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - high
      - R2 and C2 trimmed together (R17); bias_dist's VREF_SH divider an
        eight-times copy of the shaper's string, switched by the same code.
-       The VREF_SH bypass is not re-engaged on a code change; the datasheet
-       asks the integrator to wait about 1 s
+       A code change is made with TEST_EN high, which holds VREF_SH on the
+       tap (R20)
      - gain rows and baseline rows at the trimmed code, every corner;
        trimsweep at tt (trim_out_baseline, trim_outsh_headroom)
      - met (CI run at c63e492): gain spread 14.3 % (goal 20 %), 2.56 mV/fC
@@ -403,7 +403,37 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - met (CI run at c63e492): OUT_SH within 3.7 to 10.3 mV of VT; OUT
        baseline at least
        0.528 V and OUT_SH at least 0.359 V below VDD; over every code at tt
-       OUT at least 0.626 V
+       OUT at least 0.626 V. With the divider on VRD (R20), whose current
+       share VREF_PA's copy matches only at tt, OUT_SH lies -11.9 to
+       +15.3 mV from VT (CI run at 050fbc6)
+   * - R20
+     - a code change moved OUT's baseline for hundreds of ms: at tt code 0
+       to 5 OUT jumped +168.5 mV and was +154 mV after 20 ms; at ss_cold
+       code -13 to -8 OUT_SH sat at the supply for 20 ms and a calibration
+       pulse read nothing. Behind it, the operating point was not the rest
+       state: a transient at abstol 1 fA left it at once (OUT -13.8 mV in
+       300 ms at tt, VREF_SH 5.5 mV under its tap, 1.2 pA at t = 0)
+     - high
+     - the 1.2 pA is ngspice's gmin, 1e-12 S from every node to ground,
+       which source stepping leaves in the analyses that follow; no device
+       leaks more than fA at VREF_SH or VF. The benches that read the rest
+       state take their operating points by gmin stepping first. With
+       TEST_EN high a second bypass holds VREF_SH on the divider's tap, and
+       the divider hangs on VRD, its own copy of VREF_PA, so a code change
+       no longer moves VREF_PA and VF. The calibration changes the code in
+       test mode; the datasheet gives the wait
+     - idle_rest (idle bench, 300 ms at abstol 1 fA, tt, ss_hot, ff_hot);
+       code_change_settle, code_change_pulse, code_change_pulse_headroom
+       and code_change_detector_mode (codechange bench, five codes each way
+       from the searched one, tt and ss_cold); out_baseline_low and
+       out_sh_headroom at the rest state
+     - met (CI run at 050fbc6): OUT within 0.18 to 0.33 uV of its operating
+       point over the 300 ms; in test mode OUT within 1 mV of the new
+       code's operating point 56 to 58 us after each change, a 30 fC pulse
+       1 ms later within 0.17 to 0.70 % of the same pulse from the new
+       code's operating point, OUT_SH at least 0.37 V under VDD. In
+       detector mode OUT is still 63 mV (ss_cold) and 88 mV (tt) off
+       100 ms after a change (stretch row)
    * - V1
      - one power law of C2 could not flatten the code sweep: the tt gain's
        local exponent falls from 0.26 at the short end to 0.085 at the long
@@ -412,6 +442,22 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - one C2 step for each half of the code, as R17
      - trim_gain_flat at tt
      - met, as R17
+   * - V2
+     - re-engaging the bypass at a code change would not settle the
+       baseline, because the rest state sat 5.5 mV under the tap and each
+       release would start a new drift; a VREF_SH filter of about 0.2 GOhm
+       was proposed instead
+     - high
+     - the rest state is the tap (the offset was gmin, R20), so the bypass
+       settles the change. A 0.1 GOhm element on VREF_SH (and 0.3 GOhm on
+       VF) was built and measured first: a step settled in 48 ms (tt), but
+       the bias share of the ENC went from 241 to 481 e (row 300 e),
+       because VREF_SH reaches OUT with the gain 1 + G at DC and the
+       filter's corner moved from about 1 Hz to 55 Hz, inside the noise
+       bench's band. Both elements stay at 2.4 to 6.5 GOhm
+     - vref_noise and enc at every corner; code_change_settle
+     - met (CI run at 050fbc6): bias share 236.5 to 271.1 e (row 300 e),
+       ENC 2240 to 3293 e; settling as R20
    * - V3
      - a retake from a reset repeats a false state, because ngspice is
        deterministic

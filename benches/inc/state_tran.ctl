@@ -12,8 +12,9 @@
 * stepping leaves gmin (1e-12 S) from every node to ground in the analyses
 * that follow, which pulls VF and VREF_SH mV below their rest on their GOhm
 * filter elements. The benches that read the rest state set it (baseline,
-* idle, codechange, trimsweep); elsewhere gmin stepping met overflows of the
-* res_xhigh_po body and trim steps with no real state (ss_cold, ff_hot).
+* idle, codechange); elsewhere gmin stepping met overflows of the
+* res_xhigh_po body, trim steps with no real state (ss_cold, ff_hot) and, in
+* the planted trim swap's sweep, an error.
 set st_path = 1
 if $?st_gmin
   option noopiter srcsteps=1 gminsteps=1 method=trap

@@ -40,9 +40,8 @@ nodes inside the rails, OUT and OUT_SH inside their windows, and a response
 where a pulse was sent. A failing one is taken again by other paths, and a
 figure that still fails is not printed, so its row fails. The open-pin bench
 is the exception: its states are held against the driven pins' instead. The
-benches that read the channel's rest state (baseline, idle, codechange,
-trimsweep) find their operating points by gmin stepping before source
-stepping, because ngspice's source stepping leaves gmin (1 TOhm) from every
+benches that read the channel's rest state (baseline, idle, codechange) find
+their operating points by gmin stepping before source stepping, because ngspice's source stepping leaves gmin (1 TOhm) from every
 node to ground in the analyses that follow, which pulled the GOhm filter
 nodes mV off the rest; a 300 ms idle transient at abstol 1 fA shows OUT
 staying at its operating point (`benches/idle.sp`).

@@ -350,7 +350,7 @@ run on 2026-12-23 while the work went on, unless a line names a CI run.
   held VF 2.55 mV under VREF_PA and VREF_SH 5.8 mV under its tap, OUT 10 to
   14 mV off, in every transient, and in the baseline bench's leak states,
   which followed its first operating point. Fix: the benches that read the
-  rest state (baseline, idle, codechange, trimsweep) set st_gmin, and their
+  rest state (baseline, idle, codechange) set st_gmin, and their
   state-checked operating points and transients (inc/state_op.ctl,
   state_tran.ctl, state_held.ctl) try gmin stepping first and source
   stepping only when it fails. The idle bench's 300 ms transient at abstol
@@ -360,9 +360,13 @@ run on 2026-12-23 while the work went on, unless a line names a CI run.
   gmin stepping in every bench was tried first (CI run at 9b38c86): the gain
   bench's search at ff_hot found no real state at code 7 on any path and
   stopped at code 0 (peaking 784 ns), and the loop bench at ss_cold met
-  overflows of the res_xhigh_po body, which void a run. The other benches
-  keep source stepping, and their transients start from the offset state;
-  their figures are differences of OUT within microseconds.
+  overflows of the res_xhigh_po body, which void a run. In the trim sweep
+  it raised the lowest OUT baseline over the codes from 0.626 to 0.632 V
+  (CI run at 050fbc6), but the planted trim swap's sweep then ended on an
+  ngspice error rather than a figure, so the sweep keeps source stepping and
+  its baselines lie about 6 mV under the rest. The other benches keep source
+  stepping too, and their transients start from the offset state; their
+  figures are differences of OUT within microseconds.
 - **A search pulse source held the time step.** The trim search's pulse
   source had a 100 us period, and a periodic source sets breakpoints even at
   zero amplitude: a 30 ms idle transient took 10 867 points and 32 s, against
@@ -393,6 +397,18 @@ run on 2026-12-23 while the work went on, unless a line names a CI run.
   at about 0.2 V/s when the tap steps down, and OUT was still 88 mV off
   100 ms after a step at tt: the datasheet asks for code changes in test
   mode.
+- **Result (CI run at 050fbc6).** OUT within 0.18 to 0.33 uV of its
+  operating point over 300 ms idle at tt, ss_hot and ff_hot; after a step
+  of five codes in test mode, OUT within 1 mV of the new code's operating
+  point after 56 to 58 us, and the pulse 1 ms later within 0.17 to 0.70 %
+  (tt and ss_cold). What it cost: VRD's source adds 10 uA (power 3.879 mW
+  against 3.861), the bias share of the ENC rose from 265 to 271 e at ff_hot
+  and the ENC at ss_hot from 3264 to 3293 e; the second bypass's switching
+  raised the mode-change move from 0.011 to 0.091 of a 1 fC response; and
+  VRD matches VREF_PA only at tt, so OUT_SH lies -11.9 to +15.3 mV from VT
+  over the corners (3.7 to 10.3 mV before). Read at the rest state, OUT_SH's
+  highest baseline at ss_cold lies 0.338 V under VDD (0.359 V before, row
+  0.15 V). Every binding row stayed met.
 
 ## Bias filters and power-up
 
