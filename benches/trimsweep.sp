@@ -14,10 +14,10 @@ xch VDD VSS IN OUT TEST_EN TEST_IN IMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 parcel_cha
 xhold xch.xo.xsh.sum xch.xo.xsh.x xch.xo.xsh.s1 xch.xo.xsh.s2 xch.xo.xsh.s3 xch.xo.xsh.s4 xch.xo.xsh.s5 xch.xo.xsh.s6 xch.xo.xsh.s7 xch.xo.xsh.s8 xch.xo.xsh.s9 state_hold
 cdet IN VSS 250p
 .control
-* Source stepping, so each code's baseline lies about 6 mV under the
-* channel's rest (the gmin that source stepping leaves on every node; the
-* baseline bench reads the rest state). With gmin stepping first, the planted
-* trim swap's sweep ended on an ngspice error instead of a figure.
+* Source stepping: the sweep resets before every code, and the first
+* operating point after a reset carries no gmin left by an earlier source
+* stepping (inc/state_tran.ctl). With gmin stepping first, the planted trim
+* swap's sweep ended on an ngspice error instead of a figure.
 set chan = xch.xo
 set sc_out = out
 set sc_outsh = xch.out_sh

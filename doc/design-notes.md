@@ -360,13 +360,15 @@ run on 2026-12-23 while the work went on, unless a line names a CI run.
   gmin stepping in every bench was tried first (CI run at 9b38c86): the gain
   bench's search at ff_hot found no real state at code 7 on any path and
   stopped at code 0 (peaking 784 ns), and the loop bench at ss_cold met
-  overflows of the res_xhigh_po body, which void a run. In the trim sweep
-  it raised the lowest OUT baseline over the codes from 0.626 to 0.632 V
-  (CI run at 050fbc6), but the planted trim swap's sweep then ended on an
-  ngspice error rather than a figure, so the sweep keeps source stepping and
-  its baselines lie about 6 mV under the rest. The other benches keep source
-  stepping too, and their transients start from the offset state; their
-  figures are differences of OUT within microseconds.
+  overflows of the res_xhigh_po body, which void a run. With it in the trim
+  sweep, the planted trim swap's sweep ended on an ngspice error rather than
+  a figure, so the sweep keeps source stepping; it resets before every code,
+  and the first operating point after a reset carries no gmin left by an
+  earlier one (the lowest OUT baseline over the codes read 0.632 V either
+  way, CI runs at 050fbc6 and 6783ce6). The other benches keep source
+  stepping too, and their transients that follow an earlier operating point
+  start from the offset state; their figures are differences of OUT within
+  microseconds.
 - **A search pulse source held the time step.** The trim search's pulse
   source had a 100 us period, and a periodic source sets breakpoints even at
   zero amplitude: a 30 ms idle transient took 10 867 points and 32 s, against
