@@ -387,16 +387,15 @@ def change_paragraph(values):
         "divider's tap as soon as the code moves it, and the divider draws its "
         "current from its own copy of VREF_PA, so a code change leaves VREF_PA and "
         "VF where they are. After a step of five codes either way, OUT is within "
-        f"1 mV of the new code's operating point after {settle[0]:.3g} ms at tt and "
-        f"{settle[1]:.3g} ms at ss_cold, and a 30 fC pulse 1 ms after the change "
+        f"1 mV of the new code's operating point after {1000 * settle[0]:.0f} us at tt "
+        f"and {1000 * settle[1]:.0f} us at ss_cold, and a 30 fC pulse 1 ms after the change "
         f"reads within {pulse:.2g} % of the same pulse from the new code's operating "
         f"point, with OUT_SH at least {margin:.2f} V under VDD (codechange bench). "
         "Wait 1 ms after each code change before the next pulse. With TEST_EN "
         "low, VREF_SH follows the tap only through its filter (2.4 to 6.5 GOhm on "
         "30.6 pF, which slews at about 0.2 V/s when the tap steps down): 100 ms "
         f"after a change OUT is still {left[0]:.0f} mV (tt) and {left[1]:.0f} mV "
-        "(ss_cold) from its new level, and it takes seconds. Change the code in "
-        "test mode only."
+        "(ss_cold) from its new level. Change the code in test mode only."
     )
     return textwrap.fill(text, 78)
 

@@ -29,8 +29,8 @@ connected, from the peaking of a 30 fC pulse at OUT, and every bench whose
 figure depends on the shaping runs the same search
 (`benches/inc/trim_search.ctl`). The calibration changes the code with TEST_EN
 high, which bypasses VREF_SH's GOhm filter, so OUT settles within a
-millisecond (`benches/codechange.sp`); with TEST_EN low a change takes
-seconds.
+millisecond (`benches/codechange.sp`); with TEST_EN low OUT is still tens of
+mV off 100 ms after a change.
 
 The res_xhigh_po model allows false operating points (SUM at -1 V with OUT_SH
 at the supply, R2's string at several volts outside the rails). Every
@@ -90,68 +90,73 @@ the electrical characteristics, the trim's code table, the calibration and the
 curves.
 
 <!-- results: written by make datasheet (scripts/datasheet.py); do not edit -->
-From the sign-off run of 2026-12-23 at commit 2c587ea (signoff/parcel.toml), with the preamplifier core
+From the sign-off run of 2026-12-23 at commit 22cb97d (signoff/parcel.toml), with the preamplifier core
 simulated from its extraction. Gain spread over the corners: 14.3 %
 (limit 20 %).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| ENC, 250 pF, 1 us (e) | <= 3500 | 2741 | 2466 | 3264 | 2239 | 2938 |
-| peaking time, trimmed (ns) | 950-1050 | 1001 | 1009 | 992 | 1001 | 994 |
-| model against transistors, ENC (%) | <= 10 | 0.413 | 0.285 | 0.319 | 0.142 | 0.599 |
-| INL, 3-120 fC (%) | <= 1 | 0.0186 | 0.0106 | 0.0526 | 0.0148 | 0.0167 |
+| ENC, 250 pF, 1 us (e) | <= 3500 | 2742 | 2465 | 3293 | 2240 | 2940 |
+| peaking time, trimmed (ns) | 950-1050 | 1001 | 1010 | 992 | 1001 | 993 |
+| model against transistors, ENC (%) | <= 10 | 0.391 | 0.224 | 0.316 | 0.175 | 0.582 |
+| INL, 3-120 fC (%) | <= 1 | 0.0185 | 0.0085 | 0.0524 | 0.0143 | 0.0122 |
 | phase margin, 10 and 250 pF (deg) | >= 50 | 74.9 | 78.9 | 73.4 | 75.7 | 70.8 |
 | start-up ratio, 10 us ramp | 0.95-1.05 | 1 | 1 | 1 | 1 | 1 |
-| test-pulse prediction error (%) | <= 3 | 0.0914 | 0.12 | 0.103 | 0.0741 | 0.156 |
-| supply power (mW) | <= 4, tt | 3.86 |  |  |  |  |
+| test-pulse prediction error (%) | <= 3 | 0.0925 | 0.137 | 0.0882 | 0.0746 | 0.151 |
+| supply power (mW) | <= 4, tt | 3.88 |  |  |  |  |
 | mismatch: share of 40 samples that hold | >= 0.95, ss |  | 1 | 1 |  |  |
 | gain at OUT (mV/fC) | spread <= 20% | 2.24 | 2.08 | 2.01 | 2.56 | 2.53 |
-| gm over -40..85 C (%), stretch | <= 15, tt | 9.67 |  |  |  |  |
-| ENC at tt (e), stretch | <= 2800, tt | 2741 |  |  |  |  |
+| gm over -40..85 C (%), stretch | <= 15, tt | 9.61 |  |  |  |  |
+| ENC at tt (e), stretch | <= 2800, tt | 2742 |  |  |  |  |
 | logic bench failures | 0 | 0 |  |  |  |  |
 | X or Z outputs after reset | 0 | 0 |  |  |  |  |
 | routed test_ctrl violations | 0 | 0 |  |  |  |  |
 | slack, slow Liberty, 5% derate (ns) | >= 0 | 3.06 |  |  |  |  |
 | slack, fast Liberty, 5% derate (ns) | >= 0 | 2.29 |  |  |  |  |
-| model against transistors, gain (%) | -5 to 5 | 1.1 | 0.726 | 1.09 | 1.19 | 0.979 |
+| model against transistors, gain (%) | -5 to 5 | 1.1 | 0.727 | 1 | 1.2 | 0.972 |
 | C2 Rf against the kit's tempco (%) | <= 1 | 0.002 | 0.0019 | 0.0019 | 0.0019 | 0.0019 |
-| F7 phase margin, IN open (deg) | >= 50 | 76.5 | 78.4 | 75.3 | 74.5 | 73.9 |
-| F8 crossover, IN open (MHz), stretch | <= 25 | 14.4 | 13.2 | 11.6 | 16.4 | 14.3 |
+| F7 phase margin, IN open (deg) | >= 50 | 76.5 | 78.2 | 75.3 | 74.5 | 74.0 |
+| F8 crossover, IN open (MHz), stretch | <= 25 | 14.4 | 13.0 | 11.6 | 16.4 | 14.4 |
 | F8 OUT_PA rise, 250 pF (ns) | <= 450 | 301 | 351 | 358 | 252 | 263 |
-| F14 PZ undershoot (%) | <= 1 | 0 | 0.269 | 0.643 | 0 | 0 |
-| F10 mode change / 1 fC response | <= 1 | 0.0022 | 0.0115 | 0.0081 | 0.0021 | 0.0022 |
-| F12 lowest OUT baseline (V) | >= 0.45 | 0.586 | 0.528 | 0.585 | 0.535 | 0.604 |
-| F12 VDD - highest OUT_SH (V) | >= 0.15 | 0.521 | 0.359 | 0.38 | 0.703 | 0.709 |
-| F3/F4 least saturation margin (V) | >= 0.05 | 0.114 | 0.0951 | 0.0682 | 0.0881 | 0.1 |
+| F14 PZ undershoot (%) | <= 1 | 0 | 0.267 | 0.642 | 0 | 0 |
+| F10 mode change / 1 fC response | <= 1 | 0.0757 | 0.062 | 0.0826 | 0.088 | 0.0906 |
+| F12 lowest OUT baseline (V) | >= 0.45 | 0.599 | 0.548 | 0.606 | 0.545 | 0.598 |
+| F12 VDD - highest OUT_SH (V) | >= 0.15 | 0.508 | 0.338 | 0.358 | 0.693 | 0.715 |
+| F3/F4 least saturation margin (V) | >= 0.05 | 0.114 | 0.0957 | 0.0682 | 0.0882 | 0.1 |
 | F13 start-up leak (nA) | <= 50 | 6.9e-05 | 5.2e-08 | 0.0012 | 4.2e-07 | 0.0044 |
 | start-up ratio, 1 ms ramp | 0.95-1.05 | 1 | 1 | 1 | 1 | 1 |
-| F15 Rf 4kT/R share (e) | >= 300 | 442 | 338 | 475 | 406 | 551 |
-| F5 bias and filter share (e) | <= 300 | 241 | 232 | 236 | 252 | 265 |
-| F6 input-pair share (e) |  | 2367 | 2126 | 2815 | 1929 | 2514 |
+| F15 Rf 4kT/R share (e) | >= 300 | 442 | 338 | 470 | 406 | 551 |
+| F5 bias and filter share (e) | <= 300 | 246 | 236 | 240 | 258 | 271 |
+| F6 input-pair share (e) |  | 2367 | 2125 | 2842 | 1929 | 2517 |
 | R1 VF shift for 1 pA (mV) | <= 10 | 3.95 | 2.89 | 6.45 | 2.47 | 3.8 |
-| R2 VREF_SH shift for 1 pA (mV) | <= 10 | 3.95 | 2.89 | 6.47 | 2.47 | 3.81 |
-| R3 OUT 10 ms after power-up (mV) | <= 1 | 0.0472 | 0.0389 | 0.0398 | 0.0614 | 0.0689 |
-| R6 shaper op-amp phase margin (deg) | >= 50 | 75.9 | 87.6 | 81.0 | 74.1 | 70.3 |
-| R7 bias outputs 50 us after the ramp (%) | <= 2 | 0.688 | 1.56 | 2.24 | 0.115 | 0.164 |
+| R2 VREF_SH shift for 1 pA (mV) | <= 10 | 3.93 | 2.88 | 6.42 | 2.46 | 3.79 |
+| R3 OUT 10 ms after power-up (mV) | <= 1 | 0.0613 | 0.0396 | 0.0555 | 0.0612 | 0.0687 |
+| R6 shaper op-amp phase margin (deg) | >= 50 | 75.9 | 87.6 | 80.3 | 74.1 | 70.4 |
+| R7 bias outputs 50 us after the ramp (%) | <= 2 | 0.689 | 1.56 | 2.24 | 0.115 | 0.164 |
 | R9 trim code chosen, stretch |  | 0 | -14 | -10 | 7 | 12 |
 | T2 peaking rises with the code (1 = yes) | >= 1, tt | 1 |  |  |  |  |
-| T2 largest peaking step between codes (%) | <= 3, tt | 2.49 |  |  |  |  |
+| T2 largest peaking step between codes (%) | <= 3, tt | 2.52 |  |  |  |  |
 | T2 peaking at code -16 (ns), stretch | tt | 744 |  |  |  |  |
 | T2 peaking at code 15 (ns), stretch | tt | 1360 |  |  |  |  |
-| R17 gain at any code against code 0 (%) | <= 3, tt | 1.35 |  |  |  |  |
-| T1 lowest OUT baseline, every code (V) | >= 0.45, tt | 0.626 |  |  |  |  |
-| T1 VDD - highest OUT_SH, every code (V) | >= 0.15, tt | 0.535 |  |  |  |  |
+| R17 gain at any code against code 0 (%) | <= 3, tt | 1.23 |  |  |  |  |
+| T1 lowest OUT baseline, every code (V) | >= 0.45, tt | 0.632 |  |  |  |  |
+| T1 VDD - highest OUT_SH, every code (V) | >= 0.15, tt | 0.547 |  |  |  |  |
 | R13/T5 pull-down current, pin at VDD (uA) | <= 1 | 0.342 | 0.292 | 0.187 | 0.672 | 0.397 |
 | R13/T5 undriven pin states read high | 0 | 0 | 0 | 0 | 0 | 0 |
 | R13 undriven pin states in test mode | 0 | 0 | 0 | 0 | 0 | 0 |
-| R13/T5 gain, pins undriven against low (%) | <= 0.5 | 0.19 | 0 | 0.32 | 0.00039 | 0.154 |
-| R13/T5 OUT baseline, pins undriven against low (mV) | <= 1 | 0.009 | 0 | 0.099 | 0 | 0.016 |
-| R19 OUT_SH less VT, no leak (mV), stretch |  | 5.79 | 3.73 | 10.3 | 5.09 | 6.55 |
+| R13/T5 gain, pins undriven against low (%) | <= 0.5 | 0.35 | 0 | 0 | 0.00079 | 0 |
+| R13/T5 OUT baseline, pins undriven against low (mV) | <= 1 | 0.023 | 0 | 0 | 0 | 0 |
+| R19 OUT_SH less VT, no leak (mV), stretch |  | 6.55 | 15.3 | 12.0 | 7.18 | -11.9 |
 | R18 gain codes -12..-8 with a real state | >= 5, ss_hot |  |  | 5 |  |  |
 | R18 planted false state caught, op (1 = yes) | >= 1, tt | 1 |  |  |  |  |
 | R18 planted false state caught, transient (1 = yes) | >= 1, tt | 1 |  |  |  |  |
 | R18 real state passed, op (1 = yes) | >= 1, tt | 1 |  |  |  |  |
 | R18 real state passed, transient (1 = yes) | >= 1, tt | 1 |  |  |  |  |
+| R20 OUT over 300 ms idle against its operating point (mV) | <= 1, tt ss_hot ff_hot | 0.00025 |  | 0.00018 |  | 0.00033 |
+| R20 OUT within 1 mV after a code change, test mode (ms) | <= 100, tt ss_cold | 0.0576 | 0.0562 |  |  |  |
+| R20 30 fC pulse 1 ms after a code change (%) | <= 2, tt ss_cold | 0.172 | 0.701 |  |  |  |
+| R20 VDD - OUT_SH at those pulses (V) | >= 0.05, tt ss_cold | 0.547 | 0.372 |  |  |  |
+| R20 OUT 100 ms after a change, detector mode (mV), stretch | tt ss_cold | 88.4 | 63.4 |  |  |  |
 <!-- end of results -->
 
 Misses and open items stand in signoff/pending, which CI prints.
