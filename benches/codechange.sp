@@ -140,7 +140,6 @@ foreach cc_mode 1 0
       let cc_pp = $cc_pin + 1
       set cc_pin = $&cc_pp
     end
-    save out xch.out_sh xch.xo.xsh.sum xch.xo.xsh.x xch.xo.xsh.s1 xch.xo.xsh.s2 xch.xo.xsh.s3 xch.xo.xsh.s4 xch.xo.xsh.s5 xch.xo.xsh.s6 xch.xo.xsh.s7 xch.xo.xsh.s8 xch.xo.xsh.s9 xch.xo.xbias.dl xch.xo.xbias.tap xch.xo.xbias.d1 xch.xo.xbias.d5 xch.xo.xbias.d9 xch.xo.vref_sh
     set st_step = 100u
     set st_stop = 400m
     set st_tag = "code steps, TEST_EN $cc_mode"

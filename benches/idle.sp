@@ -30,7 +30,6 @@ if $trim_ok = 1
   if $st_ok = 1
     let id_o = v(out)
     set id_out0 = $&id_o
-    save out xch.out_sh xch.xo.vref_sh xch.xo.xbias.tap xch.xo.vf xch.xo.vref_pa xch.xo.xsh.sum xch.xo.xsh.x xch.xo.xsh.s1 xch.xo.xsh.s2 xch.xo.xsh.s3 xch.xo.xsh.s4 xch.xo.xsh.s5 xch.xo.xsh.s6 xch.xo.xsh.s7 xch.xo.xsh.s8 xch.xo.xsh.s9 xch.xo.xbias.dl xch.xo.xbias.tap xch.xo.xbias.d1 xch.xo.xbias.d5 xch.xo.xbias.d9
     set st_step = 1m
     set st_stop = 300m
     set st_tag = "idle transient"

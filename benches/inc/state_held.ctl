@@ -9,11 +9,10 @@ foreach st_h sum x s1 s2 s3 s4 s5 s6 s7 s8 s9
     alter @r.xhold2.rh_{$st_h}[resistance] = 1e3
   end
 end
-set st_gs = 0
-if $?st_gmin
-  if $st_srcsteps = 1
-    set st_gs = 1
-  end
+* fixed source steps (st_srcsteps above 1) go without gmin stepping
+.include state_steps.ctl
+if $st_srcsteps gt 1
+  set st_gs = 0
 end
 option noopiter srcsteps=$st_srcsteps gminsteps=$st_gs
 op
@@ -23,8 +22,5 @@ foreach st_h sum x s1 s2 s3 s4 s5 s6 s7 s8 s9
     alter @r.xhold2.rh_{$st_h}[resistance] = 1e15
   end
 end
-if $?st_gmin
-  option noopiter=0 srcsteps=1 gminsteps=1
-else
-  option noopiter=0 srcsteps=1 gminsteps=0
-end
+.include state_steps.ctl
+option noopiter=0 srcsteps=1 gminsteps=$st_gs

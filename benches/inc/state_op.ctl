@@ -11,11 +11,8 @@
 * the path.
 unset sc_span
 set st_path = 1
-if $?st_gmin
-  option noopiter srcsteps=1 gminsteps=1 method=trap
-else
-  option noopiter srcsteps=1 gminsteps=0 method=trap
-end
+.include state_steps.ctl
+option noopiter srcsteps=1 gminsteps=$st_gs method=trap
 op
 .include state_check.ctl
 if $sc_ok = 0
@@ -32,11 +29,7 @@ if $sc_ok = 0
   op
   .include state_check.ctl
 end
-if $?st_gmin
-  option noopiter=0 srcsteps=1 gminsteps=1
-else
-  option noopiter=0 srcsteps=1 gminsteps=0
-end
+option noopiter=0 srcsteps=1 gminsteps=$st_gs
 set st_ok = $sc_ok
 if $st_ok = 1
   echo state: $st_tag taken on path $st_path

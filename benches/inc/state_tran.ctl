@@ -16,11 +16,8 @@
 * res_xhigh_po body, trim steps with no real state (ss_cold, ff_hot) and, in
 * the planted trim swap's sweep, an error.
 set st_path = 1
-if $?st_gmin
-  option noopiter srcsteps=1 gminsteps=1 method=trap
-else
-  option noopiter srcsteps=1 gminsteps=0 method=trap
-end
+.include state_steps.ctl
+option noopiter srcsteps=1 gminsteps=$st_gs method=trap
 tran $st_step $st_stop
 .include state_check.ctl
 if $sc_ok = 0
