@@ -8,9 +8,9 @@ read once built (S1 to S3). The complete channel was reviewed once it met its
 rows (R9 onwards), and the trim that it asked for was reviewed before it was
 built (T1 to T5). Of the complete channel's findings, R9, R10 and R13 are
 built and listed here; R11, R12, R14 and R15 are not built yet. The trimmed
-channel was reviewed once it landed (R16 to R20), and the gain revision
-before it was built (V1 to V3); R16 to R20 and V1 to V3 are built and listed
-here.
+channel was reviewed once it landed (R16 to R20), the gain revision before
+it was built (V1 to V3) and the datasheet's power-up section once written
+(R21); R16 to R21 and V1 to V3 are built and listed here.
 
 Each case below names the test or run that covers it. Unless a line says
 otherwise, its figures come from the CI run of ``make test`` on a clean
@@ -469,3 +469,10 @@ is a figure that could move past its limit unseen, low is a matter of method.
      - met, as R18; where the paths could not help (the transient's own
        operating point at ss_cold code -12 with a 0.95 um segment), the fix
        was the segment's width
+   * - R21
+     - the datasheet named no supply ramp; one that outlasts the bypass
+       leaves VF and VREF_SH settling through their GOhm filters
+     - medium
+     - datasheet: ramp within 1 ms
+     - startup_1ms (startup bench)
+     - datasheet changed; no row reads the filters after a slower ramp

@@ -66,6 +66,7 @@ the pins driven low (openpins bench, every corner).
 | parameter | minimum | maximum | unit |
 |---|---|---|---|
 | supply | 1.62 | 1.98 | V |
+| supply ramp, 0 V to VDD | | 1 | ms |
 | temperature | -40 | 85 | C |
 | detector capacitance | 10 | 250 | pF |
 | input charge | 3 | 120 | fC |
@@ -279,6 +280,10 @@ The reference starts on a 10 us supply ramp at every corner (start-up ratio
 1.000 to 1.000). A power-on timer in bias_dist
 bypasses the VF and VREF_SH filters for the first milliseconds, and OUT is
 within 0.07 mV of its operating point 10 ms after the ramp.
+This figure is for a 10 us ramp. The bypass ends 2.3 to 3.3 ms after the
+reference starts, so the supply must reach its level within 1 ms. On a
+slower ramp VF and VREF_SH settle through their GOhm filters over seconds,
+and OUT's baseline is off until they have settled.
 
 ## Drawn core
 
