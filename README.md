@@ -90,7 +90,7 @@ the electrical characteristics, the trim's code table, the calibration and the
 curves.
 
 <!-- results: written by make datasheet (scripts/datasheet.py); do not edit -->
-From the sign-off run of 2026-12-23 at commit 22cb97d (signoff/parcel.toml), with the preamplifier core
+From the sign-off run of 2026-12-23 at commit 7649f24 (signoff/parcel.toml), with the preamplifier core
 simulated from its extraction. Gain spread over the corners: 14.3 %
 (limit 20 %).
 

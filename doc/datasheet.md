@@ -12,7 +12,7 @@ input transconductance and the loop's crossover follow temperature far less
 than with a fixed bias current. A production tester drives a test mode
 through two pins.
 
-Every figure below comes from the sign-off run of 2026-12-23 at commit 22cb97d (signoff/parcel.toml, in
+Every figure below comes from the sign-off run of 2026-12-23 at commit 7649f24 (signoff/parcel.toml, in
 build/signoff/parcel), unless it says otherwise. "ext. core" marks the channel
 simulated with the preamplifier core from its extracted layout and the other
 blocks from their schematics (the sign-off tool labels such runs "schematic"),
@@ -300,3 +300,4 @@ These items stand in signoff/pending.
 - `crossing-headroom`: listed miss of the crossing runs: with ss devices and low R and C at 85 C, 1.62 V, the cascode xcb keeps 0.046 V from saturation against the headroom row's 0.05 V (headroom bench on a crossing deck, schematic); 0.85 kOhm of mirror degeneration gave 0.0485 V and 0.65 kOhm moved the limit to the sinks (0.049 V), so the supply leaves no more room at that crossing
 - `por-rearm`: the power-on timer does not re-arm on a short supply dip: its capacitor discharges only to about one diode drop, so a supply that returns within milliseconds gets a short bypass and the filters then settle over seconds
 - `parcel:spec:bias_start`: 2.24 % at ss_hot against the project's 2 % (startup bench, CI run at c63e492; 2.11 % in the CI run at 280d463): the replica divider's high resistance slows the VREF_SH tap's charge after the supply ramp; the locked bias_dist row (5 %) is met
+- `ci-cpu-time`: the clean-clone CI run at 7649f24 took 39.6 min and 263 min of CPU (user plus sys) on an 8-core machine here, against the 30 and 150 min aimed at; the CI run at 1f2a7ff, of the same circuit and benches, took 18.3 min and 114.5 min. Of the 263 min the mismatch run took 110 (80 samples, each with two trim searches). testpulse at ss_hot took 239 s alone (`signoff sim -j 1`, 2026-12-23) and up to 373 s a corner inside that CI run, so this machine runs the benches slower and eight parallel runs slow each other further; the benches were not changed between the two runs
