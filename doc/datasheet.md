@@ -278,7 +278,7 @@ divider's tap.
 
 The reference starts on a 10 us supply ramp at every corner (start-up ratio
 1.000 to 1.000). A power-on timer in bias_dist
-bypasses the VF and VREF_SH filters for the first milliseconds, and OUT is
+bypasses the VF and VREF_SH filters, and OUT is
 within 0.07 mV of its operating point 10 ms after the ramp.
 This figure is for a 10 us ramp. The bypass ends 2.3 to 3.3 ms after the
 reference starts, so the supply must reach its level within 1 ms. On a
